@@ -1,0 +1,54 @@
+field-doubler supply rejection, 20 mV at 2 MHz on VDD
+.param prf=-300 plo=0 frf=905e6
+.param vrf={sqrt(2*100*1e-3*10**(prf/10))} vlo={sqrt(2*100*1e-3*10**(plo/10))}
+.include $ROOT/benches/include/normal.sp
+.include $ROOT/benches/include/dut.sp
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(ifp) v(ifn) v(vdd) v(xdut.xtop.ifmp) v(xdut.xtop.ifmn)
+
+* The DC levels move when the LO starts, and the IF buffer's coupling network settles slowly.
+* The same sample is run without and with ripple, and the 2 MHz phasors are subtracted, so that the settling drops out.
+foreach ripple 0 0.02
+  alterparam vripple = $ripple
+  reset
+  tran 20p 700n 200n
+  let w = 2*pi*2e6
+  let vif = v(ifp) - v(ifn)
+  let vnode = v(xdut.xtop.ifmp) - v(xdut.xtop.ifmn)
+  let cif = vif*cos(w*time)
+  let sif = vif*sin(w*time)
+  let cnode = vnode*cos(w*time)
+  let snode = vnode*sin(w*time)
+  let csu = v(vdd)*cos(w*time)
+  let ssu = v(vdd)*sin(w*time)
+  meas tran ci integ cif from=200n to=700n
+  meas tran si integ sif from=200n to=700n
+  meas tran cn integ cnode from=200n to=700n
+  meas tran sn integ snode from=200n to=700n
+  meas tran cs integ csu from=200n to=700n
+  meas tran ss integ ssu from=200n to=700n
+  if $ripple = 0
+    set quiet_ci = "$&ci"
+    set quiet_si = "$&si"
+    set quiet_cn = "$&cn"
+    set quiet_sn = "$&sn"
+  end
+end
+
+let scale = 2/500n
+let asupply = scale*sqrt(cs^2 + ss^2)
+let aif = scale*sqrt((ci - $quiet_ci)^2 + (si - $quiet_si)^2)
+let anode = scale*sqrt((cn - $quiet_cn)^2 + (sn - $quiet_sn)^2)
+let ripple_mv = asupply*1e3
+let if_mv = aif*1e3
+let node_mv = anode*1e3
+echo "supply_ripple_mv = $&ripple_mv"
+echo "if_ripple_mv = $&if_mv"
+echo "if_node_ripple_mv = $&node_mv"
+let rejection = 20*log10(asupply/aif)
+echo "rejection_db = $&rejection"
+.endc
+.end

@@ -1,0 +1,133 @@
+import cmath
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+# COMPRESSION POINT
+def test_p1db_interpolates_between_levels():
+    # drop of 0.5 dB at -22 and 1.5 dB at -18 puts the point half way
+    p1db, bounded = measure.input_p1db([-22, -18, -14], [9.5, 8.5, 7.0], 10.0)
+    assert bounded and p1db == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_p1db_order_of_levels_does_not_matter():
+    forward = measure.input_p1db([-22, -18, -14], [9.8, 9.4, 8.6], 10.0)
+    backward = measure.input_p1db([-14, -18, -22], [8.6, 9.4, 9.8], 10.0)
+    assert forward == backward
+    assert forward[0] == pytest.approx(-18 + 4 * (0.4 / 0.8))
+
+
+def test_p1db_gain_expansion_is_not_compression():
+    p1db, bounded = measure.input_p1db([-22, -18, -14], [10.2, 10.5, 10.1], 10.0)
+    assert not bounded and p1db == -14
+
+
+def test_p1db_first_level_already_compressed():
+    assert measure.input_p1db([-22, -18], [8.0, 7.0], 10.0) == (-22, True)
+
+
+def test_p1db_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.input_p1db([-22, -18], [9.0], 10.0)
+    with pytest.raises(measure.MeasureError):
+        measure.input_p1db([-22, -18], [9.0, float("nan")], 10.0)
+
+
+# PHASE MARGIN
+def two_pole(frequency, dc_gain, pole1, pole2):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def sweep(function, start=1e3, stop=1e10, points=2000):
+    frequencies = [start * (stop / start) ** (k / (points - 1)) for k in range(points)]
+    return frequencies, [function(f) for f in frequencies]
+
+
+def test_phase_margin_of_known_two_pole_loop():
+    # dc gain 100, poles at 1 kHz and 100 kHz: crossing near 78.6 kHz, margin 51.8 degrees
+    frequencies, gains = sweep(lambda f: two_pole(f, 100.0, 1e3, 1e5))
+    margin, crossing = measure.phase_margin(frequencies, gains)
+    exact_crossing = None
+    low, high = 1e3, 1e6
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(middle, 100.0, 1e3, 1e5)) > 1:
+            low = middle
+        else:
+            high = middle
+    exact_crossing = low
+    exact_margin = 180 + math.degrees(cmath.phase(two_pole(exact_crossing, 100.0, 1e3, 1e5)))
+    assert crossing == pytest.approx(exact_crossing, rel=1e-3)
+    assert margin == pytest.approx(exact_margin, abs=0.2)
+
+
+def test_phase_margin_unwraps_past_minus_180():
+    # three equal poles with high gain: unstable, the margin must come out negative
+    frequencies, gains = sweep(lambda f: 1000.0 / (1 + 1j * f / 1e4) ** 3)
+    margin, _ = measure.phase_margin(frequencies, gains)
+    assert margin < -30
+
+
+def test_phase_margin_rejects_positive_feedback():
+    frequencies, gains = sweep(lambda f: -two_pole(f, 100.0, 1e3, 1e5))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequencies, gains)
+
+
+def test_double_injection_recovers_loop_gain():
+    # a loop with gain -A from forward node y to return node x, source impedance Zs at x and
+    # load impedance Zl at y; the voltage and current ratios alone are both wrong here
+    gain, source, load = 20.0, 300.0, 700.0
+    # voltage run by nodal analysis, with v_y = v_x + 1
+    v_x = -(1 / load + gain / source) / (1 / source + gain / source + 1 / load)
+    v_y = v_x + 1
+    voltage_ratio = -v_x / v_y
+    # current run: probe shorted, 1 A into x; currents out to return side and forward side
+    v = 1 / (1 / load + (1 + gain) / source)
+    forward = v / load
+    through = -forward
+    current_ratio = (1 + through) / (-through)
+    true_gain = gain * load / (load + source)
+    assert measure.loop_gain(voltage_ratio, current_ratio) == pytest.approx(true_gain, rel=1e-9)
+    assert voltage_ratio != pytest.approx(true_gain, rel=0.05)
+
+
+# SETTLING
+def test_settle_time_of_exponential():
+    times = [k * 0.01 for k in range(2001)]
+    values = [1.0 - math.exp(-(time - 1.0)) if time > 1 else 0.0 for time in times]
+    settle, final = measure.settle_time(times, values, 1.0, 0.02)
+    assert final == pytest.approx(1.0, abs=1e-6)
+    assert settle == pytest.approx(math.log(50), abs=0.02)
+
+
+def test_settle_time_rejects_unsettled_record():
+    times = [k * 0.01 for k in range(200)]
+    values = [time for time in times]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values, 0.0, 0.02)
+
+
+def test_read_figures_and_missing_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("gain_db_m40 = 10.5\nnot a figure\ncg_db = -3e-1\n")
+    figures = measure.read_figures(str(log))
+    assert figures == {"gain_db_m40": 10.5, "cg_db": -0.3}
+    with pytest.raises(measure.MeasureError):
+        measure.need(figures, "gain_db_m22")
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(str(tmp_path / "absent.log"))
+
+
+def test_read_table_rejects_garbled_file(tmp_path):
+    table = tmp_path / "data.txt"
+    table.write_text("1 2 3 4\n1 2 x 4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(table), 4)
