@@ -5,8 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 
-BENCHES := conv p1db psrr leak cmloop startup blk_ifbuf blk_testsw blk_bias
-RUNS := runs/vth_length_ss_cold.txt runs/trim_sweep.txt runs/trim_bleed.txt
+BENCHES := conv p1db psrr leak cmloop startup prodtest noise blk_ifbuf blk_testsw blk_bias
+RUNS := runs/vth_length_ss_cold.txt runs/trim_sweep.txt runs/trim_bleed.txt runs/lo_level_sweep.txt
 
 .PHONY: all test unit signoff pending $(BENCHES) runs clean
 
@@ -46,6 +46,9 @@ runs/trim_sweep.txt: scripts/trim_sweep.sh benches/conv.sp cells/*.spice
 
 runs/trim_bleed.txt: scripts/trim_bleed.sp scripts/run_deck.sh cells/fd_trim.spice
 	{ scripts/run_deck.sh scripts/trim_bleed.sp ss -40 1.08; scripts/run_deck.sh scripts/trim_bleed.sp ff 85 1.08; } > $@
+
+runs/lo_level_sweep.txt: scripts/lo_level_sweep.sh benches/prodtest.sp cells/*.spice
+	scripts/lo_level_sweep.sh > $@
 
 clean:
 	rm -rf build spec

@@ -70,6 +70,8 @@ let rip = 2/tw*sqrt(cc^2 + sc^2)*1e3
 echo "if_cm_ripple_900_mv = $&rip"
 meas tran ifcm avg vcm from=400n to=600n
 echo "if_cm_v = $&ifcm"
+let vsd = vsupply - ifcm
+echo "pmos_vsd_v = $&vsd"
 meas tran com_min min v(xdut.xtop.xcore.com) from=400n to=600n
 echo "com_min_v = $&com_min"
 .endc

@@ -174,8 +174,81 @@ def post_startup(directory):
     print(f"settle_us = {max(current_settle, mode_settle):.3f}")
 
 
+# NOISE FIGURE ESTIMATE
+BOLTZMANN = 1.380649e-23
+SOURCE_RESISTANCE = 100.0
+
+
+NOISE_LINE = re.compile(r"^onoise_(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def read_noise(path):
+    """Device totals of an ngspice noise summary, in V/sqrt(Hz). A line whose name is another
+    line's name plus a suffix (r1_thermal, ..._flicker) is one part of that device and is dropped."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no noise summary at {path}")
+    values = {}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = NOISE_LINE.match(line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+    total = values.pop("spectrum", None)
+    names = sorted(values)
+    devices = {name: values[name] for name in names
+               if not any(name.startswith(other + "_") for other in names if other != name)}
+    if total is None or not devices:
+        raise MeasureError(f"{path} holds no noise summary")
+    return total, devices
+
+
+def noise_figure(if_states, rf_states, gain_db, temperature_c, source_names):
+    """Double-sideband noise factor estimate from time-invariant .noise runs at LO states.
+    if_states: (total, devices) at the IF output at 5 MHz, one a state.
+    rf_states: (total, devices) across the RF gates at 905 MHz, one a state.
+    The RF-band noise at the gates converts like the source does, so it counts through the ratio of
+    total to source noise there. The IF-band noise adds as it is, averaged in power over the states.
+    Returns the noise figure in dB and each device's share of the IF-band noise."""
+    if not if_states or len(if_states) != len(rf_states):
+        raise MeasureError("noise states missing")
+    kelvin = temperature_c + 273.15
+    gain = 10 ** (gain_db / 20)
+    source_at_if = 2 * gain ** 2 * BOLTZMANN * kelvin * SOURCE_RESISTANCE
+    front_end = []
+    for total, devices in rf_states:
+        source = sum(devices.get(name, 0.0) ** 2 for name in source_names)
+        if source <= 0:
+            raise MeasureError("source resistors make no noise at the gates")
+        front_end.append(total ** 2 / source)
+    if_power = sum(total ** 2 for total, _ in if_states) / len(if_states)
+    shares = {}
+    for _, devices in if_states:
+        for name, density in devices.items():
+            shares[name] = shares.get(name, 0.0) + density ** 2 / len(if_states)
+    factor = sum(front_end) / len(front_end) + if_power / source_at_if
+    if if_power > 0:
+        shares = {name: power / if_power for name, power in shares.items()}
+    return 10 * math.log10(factor), shares
+
+
+def post_noise(directory):
+    figures = read_figures(os.path.join(directory, "run.log"))
+    (gain_db,) = need(figures, "noise_cg_db")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    if_states, rf_states = [], []
+    for state in range(6):
+        if_states.append(read_noise(os.path.join(directory, f"noise_if_{state}")))
+        rf_states.append(read_noise(os.path.join(directory, f"noise_rf_{state}")))
+    figure, shares = noise_figure(if_states, rf_states, gain_db, temperature, ["rsrfp", "rsrfn"])
+    print("note: estimate from .noise at six LO states, not a periodic noise analysis")
+    for name, share in sorted(shares.items(), key=lambda item: -item[1])[:12]:
+        label = re.sub(r"[^A-Za-z0-9_]", "_", name)
+        print(f"share_pct_{label} = {100 * share:.2f}")
+    print(f"nf_dsb_db = {figure:.3f}")
+
+
 def main(argv):
-    steps = {"p1db": post_p1db, "cmloop": post_cmloop, "startup": post_startup}
+    steps = {"p1db": post_p1db, "cmloop": post_cmloop, "startup": post_startup, "noise": post_noise}
     if len(argv) != 2 or argv[1] not in steps:
         print("usage: measure.py " + "|".join(steps), file=sys.stderr)
         return 2

@@ -48,6 +48,15 @@ echo "gate_v_max = $&stress"
 
 meas tran psg avg stress_pgp_s from=400n to=600n
 echo "pmos_source_gate_v = $&psg"
+let vsd_p = v(vdd) - v(xdut.xtop.ifmn)
+let vsd_n = v(vdd) - v(xdut.xtop.ifmp)
+meas tran vsd_p_min min vsd_p from=400n to=600n
+meas tran vsd_n_min min vsd_n from=400n to=600n
+let vsd_min = vsd_p_min
+if vsd_n_min < vsd_min
+  let vsd_min = vsd_n_min
+end
+echo "pmos_vsd_min_v = $&vsd_min"
 meas tran ifnode avg v(xdut.xtop.ifmp) from=400n to=600n
 echo "if_node_v = $&ifnode"
 let vds = v(xdut.xtop.ifmn) - com

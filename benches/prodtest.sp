@@ -54,7 +54,7 @@ set num_threads=1
 set r_nominal = 4.91e3
 set lo_amplitude_nominal = 0.473
 set rf_step = 0.02
-set k_db = 0.18
+set k_db = -0.09
 
 * SENSE_LO
 alterparam test_en=1

@@ -35,7 +35,7 @@ COBSC obsc 0 20p
 set num_threads=1
 set wr_singlescale
 save v(vdd) v(obsi) v(obsc)
-tran 10n 8u 0 40p uic
+tran 10n 8u 0 60p uic
 let level = 0.9*v(vdd)[length(v(vdd))-1]
 meas tran t_vdd90 when v(vdd)=level rise=1
 let t90 = t_vdd90*1e6

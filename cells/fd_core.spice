@@ -9,8 +9,8 @@ XMRNP IFMN RFGP COM VSS sg13_lv_nmos w=30u l=0.13u ng=12  ; shortest L, its Cgs 
 XMRNN IFMP RFGN COM VSS sg13_lv_nmos w=30u l=0.13u ng=12
 
 * RF PMOS PAIR, CURRENT REUSE
-XMRPP IFMN PGP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4   ; carries the stack current at about 0.6 V source-gate at tt
-XMRPN IFMP PGN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XMRPP IFMN PGP VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12   ; long L for flicker noise at 5 MHz and load resistance
+XMRPN IFMP PGN VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12
 XCCP RFGP PGP cap_cmim w=26u l=26u                        ; 1 pF RF coupling to the PMOS gate
 XCCN RFGN PGN cap_cmim w=26u l=26u
 * PB is tied to TAP at the top. It is a port of its own so that a bench can open the CM loop there.

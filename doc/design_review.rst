@@ -64,7 +64,7 @@ Cases R1 to R13 come from the first review of the plan, and S1 from the second.
      - A 40 kohm PMOS self-bias resistor alone costs about three times the noise allowance.
      - risks the noise stretch row
      - 0.6 kohm self-bias, and large bias resistors only behind large capacitors.
-     - noise prints each resistor's share (not built yet, listed in signoff/pending).
+     - noise prints each device's share of the IF-band noise at every corner.
    * - R11
      - A fixed 0.55 V from RF gate to COM leaves the RF NMOS 37 to 50 mV of overdrive at slow_cold.
      - blocks P1dB at slow_cold
@@ -81,10 +81,10 @@ Cases R1 to R13 come from the first review of the plan, and S1 from the second.
      - A 500 ns window, three p1db levels with interpolation, transients from the operating point.
      - the time of the whole sign-off run, recorded in the README.
    * - S1
-     - With R_tune returned to VSS the trim multiplies TAP, so XCM reaches 1.16 V at fast_hot and the PMOS pair has 0.16 V left.
+     - With R_tune returned to VSS the trim multiplies TAP, so XCM reaches 1.16 V at fast_hot and the PMOS pair has 0.16 V left. The case held for the plan by analysis, and the circuit was built with the fix from the start.
      - risks P1dB and the test at fast_hot
      - The bleed is sunk by 10 uA legs, each a copy of a degenerated reference in fd_bias (VTR) with its R_tune segment and its switch at VSS, so the shift is R_shift times a reference current.
-     - conv and p1db at fast_hot print the IF common mode, and runs/trim_bleed.txt prints the bleed of each code.
+     - the project row trim_pmos_headroom (p1db, least PMOS source-drain voltage at -14 dBm, every corner), conv printing the IF common mode, runs/trim_bleed.txt with the bleed of each code, and runs/trim_sweep.txt with both code ends at slow_cold and fast_hot.
 
 Two changes to the plan came out of this work.
 fd_trim has one more port (VTR), for S1.

@@ -131,3 +131,53 @@ def test_read_table_rejects_garbled_file(tmp_path):
     table.write_text("1 2 3 4\n1 2 x 4\n")
     with pytest.raises(measure.MeasureError):
         measure.read_table(str(table), 4)
+
+
+# NOISE FIGURE
+def noiseless_if(count):
+    return [(0.0, {"xload": 0.0}) for _ in range(count)]
+
+
+def test_noise_figure_of_noiseless_mixer_is_zero_db():
+    rf = [(2.0, {"rsrfp": math.sqrt(2.0), "rsrfn": math.sqrt(2.0)})] * 3
+    figure, _ = measure.noise_figure(noiseless_if(3), rf, 10.0, 27.0, ["rsrfp", "rsrfn"])
+    assert figure == pytest.approx(0.0, abs=1e-9)
+
+
+def test_noise_figure_doubles_with_matched_termination():
+    # a termination as noisy as the source at the gates gives 3 dB
+    rf = [(2.0, {"rsrfp": 1.0, "rsrfn": 1.0, "xrt": math.sqrt(2.0)})] * 2
+    figure, _ = measure.noise_figure(noiseless_if(2), rf, 10.0, 27.0, ["rsrfp", "rsrfn"])
+    assert figure == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_noise_figure_adds_if_noise_against_converted_source():
+    gain_db, temperature = 6.0, 27.0
+    source_at_if = 2 * 10 ** (gain_db / 10) * measure.BOLTZMANN * 300.15 * 100.0
+    # IF noise equal to the converted source noise in one state and three times it in the other
+    if_states = [(math.sqrt(source_at_if), {"xa": math.sqrt(source_at_if)}),
+                 (math.sqrt(3 * source_at_if), {"xb": math.sqrt(3 * source_at_if)})]
+    rf = [(1.0, {"rsrfp": 1.0})] * 2
+    figure, shares = measure.noise_figure(if_states, rf, gain_db, temperature, ["rsrfp", "rsrfn"])
+    assert figure == pytest.approx(10 * math.log10(3), abs=1e-6)
+    assert shares["xa"] == pytest.approx(0.25) and shares["xb"] == pytest.approx(0.75)
+
+
+def test_noise_figure_rejects_missing_source_or_states():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure(noiseless_if(1), [(1.0, {"xrt": 1.0})], 10.0, 27.0, ["rsrfp"])
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure([], [], 10.0, 27.0, ["rsrfp"])
+
+
+def test_read_noise_needs_a_summary(tmp_path):
+    summary = tmp_path / "noise.txt"
+    summary.write_text("frequency = 5e6\nonoise_r1 = 2e-9\nonoise_r1_thermal = 2e-9\n"
+                       "onoise_n.xm1.nsg13_lv_nmos = 1e-9\nonoise_n.xm1.nsg13_lv_nmos_flicker = 5e-10\n"
+                       "onoise_n.xr2.nr1_end 1 thermal = 1e-10\nonoise_spectrum = 3e-9\n")
+    total, devices = measure.read_noise(str(summary))
+    assert total == 3e-9 and devices == {"r1": 2e-9, "n.xm1.nsg13_lv_nmos": 1e-9}
+    empty = tmp_path / "empty.txt"
+    empty.write_text("frequency = 5e6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise(str(empty))

@@ -1,0 +1,26 @@
+Noise figure estimate held up by flicker noise in the core
+==========================================================
+
+Symptom
+-------
+
+The first noise estimate at tt gave a double-sideband noise figure of 22.8 dB against the 14 dB stretch row.
+About 70% of the IF-band output noise came from the RF PMOS pair, mostly its flicker noise at 5 MHz.
+
+Cause
+-----
+
+The PMOS pair carries the stack current straight into the IF nodes, so its drain noise at 5 MHz is not converted and lands on the IF as it is.
+At w=12u l=0.13u its gate area is small and its flicker corner is well above 5 MHz.
+
+Fix
+---
+
+The PMOS pair is now w=48u l=0.5u, 16 times the gate area at about the same W/L.
+Its longer channel also raises the load resistance, so the conversion gain at tt rose from 10.0 dB to 12.2 dB.
+The estimate at tt fell to 18.6 dB (schematic, `signoff sim signoff/field_doubler.toml noise --corner tt`).
+
+The largest shares are now the RF NMOS pair (20% each, again mostly flicker), the PMOS pair (14% each) and the PMOS self-bias resistors (7% each).
+The RF-band noise at the gates is twice the source's own, because the rppd termination matches the source.
+The row stays open in signoff/pending.
+A longer RF NMOS would lower its flicker noise, but it raises the 2f_LO leakage and costs headroom at slow_cold, so it needs its own study.
