@@ -14,17 +14,22 @@ class MeasureError(Exception):
 
 
 # RUN LOG FIGURES
-def read_figures(path):
-    """Every 'name = number' line of a run log, the last value of a name winning."""
+def read_pairs(path, pattern, what):
+    """Name and number of every line that pattern matches, the last value of a name winning."""
     if not os.path.isfile(path):
-        raise MeasureError(f"no run log at {path}")
-    figures = {}
+        raise MeasureError(f"no {what} at {path}")
+    pairs = {}
     with open(path, errors="replace") as handle:
         for line in handle:
-            match = FIGURE.match(line)
+            match = pattern.match(line)
             if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
+                pairs[match.group(1)] = float(match.group(2))
+    return pairs
+
+
+def read_figures(path):
+    """Every 'name = number' line of a run log."""
+    return read_pairs(path, FIGURE, "run log")
 
 
 def need(figures, *names):
@@ -185,14 +190,7 @@ NOISE_LINE = re.compile(r"^onoise_(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 def read_noise(path):
     """Device totals of an ngspice noise summary, in V/sqrt(Hz). A line whose name is another
     line's name plus a suffix (r1_thermal, ..._flicker) is one part of that device and is dropped."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no noise summary at {path}")
-    values = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = NOISE_LINE.match(line)
-            if match:
-                values[match.group(1)] = float(match.group(2))
+    values = read_pairs(path, NOISE_LINE, "noise summary")
     total = values.pop("spectrum", None)
     names = sorted(values)
     devices = {name: values[name] for name in names
