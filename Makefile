@@ -17,7 +17,13 @@ $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # SIGN-OFF TEST
-test: unit signoff pending
+# The pending list is printed even when a run fails, and the failure is kept for the exit status.
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -42,3 +42,7 @@ Settling counts from the end of the 1 us supply ramp.
 The 20 pF DC blocks of the bench RF and LO sources also charge through the gate resistors.
 With them each gate carries about 27 pF, and the lines still settle in about 5 us.
 That case needs less capacitance on the gates or a buffered bias line, which the present current budget does not allow.
+
+In the whole mixer the start-up bench still missed at slow_cold, so the LO line was made stiffer once more.
+The LO drop now runs at 40 uA through 4.3 kohm, the VBLO filter resistor is 0.5 kohm, and the IF buffer's gate resistors are 0.2 Mohm.
+The note on start-up in the whole mixer gives the figures.

@@ -30,7 +30,31 @@ A DC test mode lets a production tester with DC instruments predict the conversi
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (every block as transistors, estimated wire loads, no layout yet), from one `signoff run signoff/field_doubler.toml` in a clean clone, with the cells and benches of this commit.
+Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
+Mismatch rows take the worst of 12 fixed-seed samples.
+
+| figure | bench | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| conversion gain, RF available voltage to IF at the load (dB) | conv | at least 4 | 12.2 | 14.4 | 9.9 |
+| IF tone frequency (MHz) | conv | 4.9 to 5.1 | 4.997 | 4.999 | 4.995 |
+| power with 0 dBm LO, IBIAS included (mW) | conv | at most 2.6 | 1.41 | 1.23 | 1.59 |
+| stack current with the LO on (mA) | conv | none | 0.516 | 0.526 | 0.510 |
+| input 1 dB compression (dBm) | p1db | at least -18 | -14.4 | -15.7 | -14.1 |
+| largest gate voltage across a core device (V) | p1db | at most 1.2 | 0.81 | 0.90 | 0.73 |
+| least PMOS source-drain voltage at -14 dBm (V), project row | p1db | at least 0.12 | 0.167 | 0.161 | 0.162 |
+| supply rejection, worst of 12 samples (dB) | psrr | at least 30 | 40.2 | 36.6 | 43.1 |
+| 2f_LO power into the RF source, worst of 12 samples (dBm) | leak | at most -35 | -48.5 | | |
+| CM loop phase margin, least of LO rest and crest (deg) | cmloop | at least 45 | 78.8 | 78.0 | 91.0 |
+| start-up settling after VDD at 90% (us) | startup | at most 5 | 3.71 | 4.63 | 2.94 |
+| DC test prediction error (dB) | prodtest | at most 1.5 | 0.07 | 0.50 | 0.49 |
+| DSB noise figure, estimate from .noise (dB) | noise | stretch, at most 14 | 18.6 | 17.7 | 19.9 |
+
+The noise figure is an estimate from time-invariant .noise runs at six LO states, not a periodic noise analysis, and it misses its stretch row.
+The real-number model, the test controller and the drawn core are not built yet, so their rows are open (see signoff/pending).
+The whole sign-off run took 21 minutes on 8 cores, and the first conv run at tt took 16 s.
+
+The recorded one-off runs are in runs/: threshold against length at ss and -40 C, the trim-code sweep at tt with both code ends at slow_cold and fast_hot, the bleed of each trim code at slow_cold and at fast_hot with 1.08 V, and the LO level sweep of plus and minus 0.5 dB for the production-test formula.
 
 ## Running it
 
