@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Figures that the benches derive from ngspice output: compression point, loop phase margin, settling time."""
 import cmath
 import math
 import os

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Production-test prediction against the transient gain with the LO 0.5 dB off its nominal 0 dBm, at tt.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 echo "# prodtest through signoff sim on the schematic at tt; the DC test assumes 0 dBm"

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs a plain deck at one process, temperature and supply with the kit's corner sections.
 # usage: run_deck.sh DECK PROCESS TEMP VDD
 set -euo pipefail
 deck=$1 process=$2 temp=$3 vdd=$4

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Conversion gain and IF common mode over the trim code at tt, and both code ends at slow_cold and fast_hot.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 run() {

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes scripts/vth_length.sp, the threshold-against-length deck, one device pair a length."""
 import os
 
 LENGTHS = [("l013", "0.13u", 0.13), ("l015", "0.15u", 0.15), ("l020", "0.2u", 0.2),
