@@ -26,6 +26,7 @@ test:
 	exit $$status
 
 unit:
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff:

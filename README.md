@@ -62,6 +62,8 @@ The project needs the `signoff` command, which judges every figure against the l
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 It also needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Python 3 and make.
 
+On a fresh machine `make conv` and `make test` need nothing else, because `make test` installs pytest when it is missing.
+
 | command | what it does |
 |---|---|
 | `make conv` | conversion gain, IF frequency and power at tt (the main job) |
