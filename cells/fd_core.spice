@@ -1,4 +1,6 @@
 .subckt fd_core VDD VSS LOGP LOGN RFGP RFGN IFMP IFMN XCM TAP PB
+* MOS junction areas are left at zero, so the kit model computes as, ad, ps and pd.
+
 * LO PAIR, FREQUENCY DOUBLER
 * Drains joined at COM, so the LO fundamental cancels there and the pair draws pulses at 2f_LO.
 XMLOP COM LOGP VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7   ; 2 um fingers, about 0.55 mA mean with the LO on at tt

@@ -1,10 +1,12 @@
 .subckt fd_input VDD VSS GP GN VB BIAS_OFF RT_L=2.4u RB_L=19u
+* MOS junction areas are left at zero, so the kit model computes as, ad, ps and pd.
+
 * BIAS SWITCH AT THE BIAS END
 * The switch sits on the quiet bias line, never on the gates, which swing below VSS.
 XMIP BIAS_OFF_B BIAS_OFF VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; small inverter, static control
-XMIN BIAS_OFF_B BIAS_OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMIN BIAS_OFF_B BIAS_OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; minimum, drives only the gate pair
 XMSN VB BIAS_OFF_B VBS VSS sg13_lv_nmos w=4u l=0.13u          ; transmission gate, about 0.3 kohm so the tester's rppd reading is off by under 3%
-XMSP VB BIAS_OFF VBS VDD sg13_lv_pmos w=8u l=0.13u
+XMSP VB BIAS_OFF VBS VDD sg13_lv_pmos w=8u l=0.13u           ; twice the NMOS for the upper bias levels
 
 * GATE BIAS RESISTORS
 XRBP VBS GP VSS rppd w=0.5u l={RB_L}      ; 10 kohm on RF, 5 kohm on LO, at least 20 times the termination

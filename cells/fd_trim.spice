@@ -1,4 +1,6 @@
 .subckt fd_trim VDD VSS XCM TAP TRIM0 TRIM1 VTR
+* MOS junction areas are left at zero, so the kit model computes as, ad, ps and pd.
+
 * SHIFT RESISTOR
 XRSH XCM TAP VSS rppd w=1u l=20u           ; 5.3 kohm, 0.16 V shift at 30 uA
 
@@ -7,7 +9,7 @@ XRSH XCM TAP VSS rppd w=1u l=20u           ; 5.3 kohm, 0.16 V shift at 30 uA
 * Every switch sits at the VSS end so that its gate sees the full supply.
 XMB0 TAP VTR SB0 VSS sg13_lv_nmos w=2u l=1u   ; always on
 XRB0 SB0 DB0 VSS rppd w=1u l=38u               ; R_tune segment, 10 kohm
-XSB0 DB0 VDD VSS VSS sg13_lv_nmos w=2u l=0.13u
+XSB0 DB0 VDD VSS VSS sg13_lv_nmos w=2u l=0.13u   ; switch, full gate drive at VSS, Ron small against 10 kohm
 XMB1 TAP VTR SB1 VSS sg13_lv_nmos w=2u l=1u   ; always on
 XRB1 SB1 DB1 VSS rppd w=1u l=38u
 XSB1 DB1 VDD VSS VSS sg13_lv_nmos w=2u l=0.13u
