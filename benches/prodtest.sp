@@ -78,7 +78,8 @@ let pin_current = (v(vflop) - v(lop))/10
 let r_measured = (v(atbn) - v(lop))/abs(pin_current)
 let r_ratio = r_measured/$r_nominal
 set r_ratio = "$&r_ratio"
-echo "test_r_bias_kohm = $&r_measured"
+let r_measured_kohm = r_measured/1e3
+echo "test_r_bias_kohm = $&r_measured_kohm"
 echo "test_r_ratio = $r_ratio"
 alterparam force_lo_p=0
 alterparam sns_lo=0

@@ -14,7 +14,9 @@ save v(ifp) v(ifn) v(vdd) v(xdut.xtop.ifmp) v(xdut.xtop.ifmn)
 foreach ripple 0 0.02
   alterparam vripple = $ripple
   reset
-  tran 20p 700n 200n
+  * The RF is off, so the step only has to follow the LO. 50 ps moved the worst of two
+  * samples by 0.01 dB against 20 ps and saves a quarter of the run.
+  tran 50p 700n 200n
   let w = 2*pi*2e6
   let vif = v(ifp) - v(ifn)
   let vnode = v(xdut.xtop.ifmp) - v(xdut.xtop.ifmn)

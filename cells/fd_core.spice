@@ -3,8 +3,8 @@
 
 * LO PAIR, FREQUENCY DOUBLER
 * Drains joined at COM, so the LO fundamental cancels there and the pair draws pulses at 2f_LO.
-XMLOP COM LOGP VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7   ; 2 um fingers, about 0.55 mA mean with the LO on at tt
-XMLON COM LOGN VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
+XMLOP COM LOGP VSS VSS sg13_lv_nmos w=14u l=0.13u ng=8   ; 1.75 um fingers, even count for ABBA, about 0.55 mA mean with the LO on at tt
+XMLON COM LOGN VSS VSS sg13_lv_nmos w=14u l=0.13u ng=8
 
 * RF NMOS PAIR ON COM
 XMRNP IFMN RFGP COM VSS sg13_lv_nmos w=30u l=0.13u ng=12  ; shortest L, its Cgs carries COM's 2f_LO swing into the RF port
@@ -13,8 +13,9 @@ XMRNN IFMP RFGN COM VSS sg13_lv_nmos w=30u l=0.13u ng=12
 * RF PMOS PAIR, CURRENT REUSE
 XMRPP IFMN PGP VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12   ; long L for flicker noise at 5 MHz and load resistance
 XMRPN IFMP PGN VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12
-XCCP RFGP PGP cap_cmim w=26u l=26u                        ; 1 pF RF coupling to the PMOS gate
-XCCN RFGN PGN cap_cmim w=26u l=26u
+* Every MIM is written top plate first, as drawn. The coupling caps keep their bottom plates on the RF gates.
+XCCP PGP RFGP cap_cmim w=26u l=26u                        ; 1 pF RF coupling to the PMOS gate
+XCCN PGN RFGN cap_cmim w=26u l=26u
 * PB is tied to TAP at the top. It is a port of its own so that a bench can open the CM loop there.
 XRBP PGP PB VSS rppd w=1u l=2u                            ; 0.6 kohm self-bias, keeps the gate pole of the CM loop high
 XRBN PGN PB VSS rppd w=1u l=2u

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification by reading and hand calculation.
 Each finding below was worked through a concrete case.
 The table keeps the failing case, its severity, the fix now in the design, and the bench or run that covers it.
-Cases R1 to R13 come from the first review of the plan, and S1 from the second.
+Cases R1 to R13 come from the first review of the plan, S1 from the second, and R14 to R18 from a review of the landed schematic before the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +85,31 @@ Cases R1 to R13 come from the first review of the plan, and S1 from the second.
      - risks P1dB and the test at fast_hot
      - The bleed is sunk by 10 uA legs, each a copy of a degenerated reference in fd_bias (VTR) with its R_tune segment and its switch at VSS, so the shift is R_shift times a reference current.
      - the project row trim_pmos_headroom (p1db, least PMOS source-drain voltage at -14 dBm, every corner), conv printing the IF common mode, runs/trim_bleed.txt with the bleed of each code, and runs/trim_sweep.txt with both code ends at slow_cold and fast_hot.
+   * - R14
+     - The coupling caps were written RF gate first, so the drawn bottom plate and the schematic disagree, LVS fails, and the extracted netlist names inner nets only from labels, so benches that probe COM, PGP and PGN stop with an ngspice error.
+     - blocks every probed row
+     - Every MIM is written top plate first as drawn (XCCP PGP RFGP, bottom plate on the low-impedance RF gate), and COM, PGP, PGN and every port are labelled on metal in the top cell of the core.
+     - LVS in fd_core.toml, and the planted layout fault caught by LVS.
+   * - R15
+     - Forcing both LO pins 100 mV off the sensed bias reads about 24 kohm of bias line instead of the rppd, which raises the prediction by about 7 dB and drives LOP to 1.40 V.
+     - risks test accuracy and the gate rating
+     - The procedure forces LOP alone with LON released and takes r = (V_ATBN - V_LOP) / I_LOP. The prodtest bench already does so.
+     - prodtest at every corner. The controller's bench and the model's test-mode transfer come with those parts and are not built yet.
+   * - R16
+     - One device per extracted finger raises the cost of every bench by about 1.6 times, so the sign-off run may pass 30 minutes.
+     - risks the CI time
+     - One extracted conv run was timed before the bench set was fixed, and cost is cut without easing any figure.
+     - the extracted conv time and the CI time, recorded in the README.
+   * - R17
+     - The nominal mixer is exactly symmetric, so a supply coupling taken from a nominal block run is zero.
+     - minor
+     - The model will take the common-mode transfer from VDD and a common-to-differential factor from the kit's mismatch.
+     - the model bench, which is not built yet.
+   * - R18
+     - Seven LO fingers cannot be placed in common centroid, so the pair whose balance cancels f_LO at COM would have centroids a finger apart.
+     - minor
+     - Every matched pair has an even finger count (the LO pair is 8 fingers of 1.75 um), and the layout script states each pattern.
+     - LVS sizes in fd_core.toml and the layout picture.
 
 Two changes to the plan came out of this work.
 fd_trim has one more port (VTR), for S1.
