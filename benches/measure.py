@@ -12,6 +12,10 @@ class MeasureError(Exception):
     pass
 
 
+class UnsettledError(MeasureError):
+    pass
+
+
 # RUN LOG FIGURES
 def read_pairs(path, pattern, what):
     """Name and number of every line that pattern matches, the last value of a name winning."""
@@ -92,15 +96,18 @@ def phase_margin(frequencies, gains):
 
 
 # SETTLING
-def settle_time(times, values, start, tolerance):
+def settle_time(times, values, start, tolerance, band=None):
     """Time after start at which values enter and stay within tolerance (a fraction) of the mean of
-    the last tenth of the record."""
+    the last tenth of the record. A given band (same unit as values) replaces the fractional one."""
     if len(times) != len(values) or len(times) < 20:
         raise MeasureError("settling record too short")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("non-finite value in settling record")
     tail = [value for time, value in zip(times, values) if time >= times[-1] - 0.1 * (times[-1] - times[0])]
     final = sum(tail) / len(tail)
-    band = abs(final) * tolerance
-    if band == 0:
+    if band is None:
+        band = abs(final) * tolerance
+    if band <= 0:
         raise MeasureError("final value is zero")
     last_out = None
     for time, value in zip(times, values):
@@ -109,8 +116,16 @@ def settle_time(times, values, start, tolerance):
     if last_out is None:
         return 0.0, final
     if last_out >= times[-1] - 0.1 * (times[-1] - times[0]):
-        raise MeasureError("record ends before the signal settles")
+        raise UnsettledError("record ends before the signal settles")
     return last_out - start, final
+
+
+def last_settled(settle_times):
+    """Name and time of the entry that settles last."""
+    if not settle_times:
+        raise MeasureError("no settling times")
+    name = max(settle_times, key=lambda key: settle_times[key])
+    return name, settle_times[name]
 
 
 def read_table(path, columns):
@@ -164,6 +179,11 @@ def post_cmloop(directory):
     print(f"phase_margin_deg = {min(margins):.2f}")
 
 
+# The bias nodes are judged against 1 mV, because 2% of VBLO would hide a 20% error in the stack current.
+WATCHED_NODES = ("vblo", "lo_gates", "vbrn", "rf_gates", "com", "vbuf", "buffer_gates", "tap", "xcm", "vtr")
+NODE_BAND_V = 1e-3
+
+
 def post_startup(directory):
     figures = read_figures(os.path.join(directory, "run.log"))
     (supply_up,) = need(figures, "t_vdd90_us")
@@ -176,6 +196,22 @@ def post_startup(directory):
     print(f"final_supply_ma = {current_final * 1e3:.4f}")
     print(f"final_if_cm_v = {mode_final:.4f}")
     print(f"settle_us = {max(current_settle, mode_settle):.3f}")
+
+    # A node still moving at the end of the record is given the record's length and a note, so that
+    # the diagnostic never costs the row its figure.
+    node_settles = {}
+    for node in WATCHED_NODES:
+        node_times, node_values = read_table(os.path.join(directory, f"node_{node}.txt"), 2)
+        node_times_us = [time * 1e6 for time in node_times]
+        try:
+            node_settles[node], _ = settle_time(node_times_us, node_values, supply_up, 0.0, band=NODE_BAND_V)
+        except UnsettledError:
+            print(f"note: {node} does not settle within the record")
+            node_settles[node] = node_times_us[-1] - supply_up
+        print(f"settle_node_{node}_us = {node_settles[node]:.3f}")
+    node, time = last_settled(node_settles)
+    print(f"note: {node} is the last node to settle within {NODE_BAND_V * 1e3:g} mV")
+    print(f"settle_last_node_us = {time:.3f}")
 
 
 # NOISE FIGURE ESTIMATE

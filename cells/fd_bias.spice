@@ -12,19 +12,28 @@ XMCAS pgate IBIAS ncas VSS sg13_lv_nmos w=8u l=0.5u ng=4     ; holds the XMNP dr
 
 * PMOS MIRROR
 XMPREF pgate pgate VDD VDD sg13_lv_pmos w=20u l=2u ng=5    ; 2 uA per 4 um finger, long L for output resistance
-XMPLO vgslo pgate VDD VDD sg13_lv_pmos w=108u l=2u ng=27   ; 54 uA, 14 uA replica plus 40 uA drop current
-XMPRF vbrnrep pgate VDD VDD sg13_lv_pmos w=52u l=2u ng=13  ; 26 uA, low overdrive leaves 0.2 V at slow_cold
+XMPLO vgslo pgate VDD VDD sg13_lv_pmos w=324u l=2u ng=81   ; 162 uA, 42 uA replica plus 120 uA drop current
+XMPRF vbrnrep pgate VDD VDD sg13_lv_pmos w=208u l=2u ng=52  ; 104 uA, low overdrive leaves 0.2 V at slow_cold
 XMPTR VTR pgate VDD VDD sg13_lv_pmos w=20u l=2u ng=5       ; 10 uA
 XMPBUF vbufrep pgate VDD VDD sg13_lv_pmos w=20u l=2u ng=5  ; 10 uA
 
 * LO GATE BIAS
-XMLOREP vgslo vgslo VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; one LO finger at 7 uA/um
-XRLO vgslo vblorep VSS rppd w=1u l=16.3u                      ; 4.3 kohm, 0.17 V at 40 uA, low because the LO gates charge through it
-XMLOSINK vblorep VSINK VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4  ; four unit fingers, 40 uA through XRLO
+* The LO and RF generators run at three and four times their first current. Their PMOS sources are what
+* charge the 20 pF source blocks at power-up, and their output resistance sets the tail after that.
+XMLOREP vgslo vgslo VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3     ; three LO fingers at 7 uA/um
+* The drop and replica resistors are repeated 1 um wide units, so the drop stays the same ratio of the
+* 4.3 kohm unit that the LO replica was centred on.
+XRLOA vgslo vblorep VSS rppd w=1u l=16.3u                     ; 4.3 kohm units, three in parallel, 0.17 V at 120 uA
+XRLOB vgslo vblorep VSS rppd w=1u l=16.3u
+XRLOC vgslo vblorep VSS rppd w=1u l=16.3u
+XMLOSINK vblorep VSINK VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12  ; twelve unit fingers, 120 uA through the drop
 
 * RF GATE BIAS
-XMRFREP vbrnrep vbrnrep vcommon VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; RF finger at 13 uA/um, body at VSS as in the mixer
-XRRF vcommon VSS VSS rppd w=1u l=30u                               ; 7.7 kohm, 0.2 V like the mixer common node
+XMRFREP vbrnrep vbrnrep vcommon VSS sg13_lv_nmos w=8u l=0.13u ng=4  ; four RF fingers at 13 uA/um, body at VSS as in the mixer
+XRRFA vcommon VSS VSS rppd w=1u l=30u                              ; 7.7 kohm units, four in parallel, 0.2 V like the mixer common node
+XRRFB vcommon VSS VSS rppd w=1u l=30u
+XRRFC vcommon VSS VSS rppd w=1u l=30u
+XRRFD vcommon VSS VSS rppd w=1u l=30u
 
 * TRIM REFERENCE
 XMTR VTR VTR vtrsrc VSS sg13_lv_nmos w=2u l=1u ng=1      ; the leg the trim block copies
@@ -40,7 +49,7 @@ XRBUF vbufsrc VSS VSS rppd w=1u l=94u                             ; 24 kohm, VBU
 * resistors stay small, so that load does most of the filtering and the time constant stays under 0.3 us.
 XRFLO vblorep VBLO VSS rppd w=1u l=1.7u    ; 0.5 kohm, the LO gate network does the filtering
 XCFLO VBLO VSS cap_cmim w=36.5u l=36.5u    ; 2 pF
-XRFRF vbrnrep VBRN VSS rppd w=1u l=15.3u   ; 4 kohm, the replica adds 11 kohm
+XRFRF vbrnrep VBRN VSS rppd w=1u l=3.6u    ; 1 kohm, the replica adds 2.5 kohm
 XCFRF VBRN VSS cap_cmim w=36.5u l=36.5u    ; 2 pF
 XRFBUF vbufrep VBUF VSS rhigh w=1u l=14u   ; 20 kohm, the IF buffer gate resistors are far larger
 XCFBUF VBUF VSS cap_cmim w=36.5u l=36.5u   ; 2 pF

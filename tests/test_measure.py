@@ -115,6 +115,56 @@ def test_settle_time_rejects_unsettled_record():
         measure.settle_time(times, values, 0.0, 0.02)
 
 
+def test_settle_time_against_absolute_band():
+    # 0.4 V step with a 0.5 us time constant enters a 1 mV band after 0.5 * ln(400) us
+    times = [k * 0.005 for k in range(2001)]
+    values = [0.4 * (1.0 - math.exp(-(time - 1.0) / 0.5)) if time > 1 else 0.0 for time in times]
+    settle, _ = measure.settle_time(times, values, 1.0, 0.0, band=1e-3)
+    assert settle == pytest.approx(0.5 * math.log(400), abs=0.01)
+
+
+def test_settle_time_rejects_non_finite_values():
+    times = [k * 0.01 for k in range(100)]
+    values = [1.0] * 99 + [float("nan")]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values, 0.0, 0.02, band=1e-3)
+
+
+def test_last_settled_picks_the_latest_in_either_order():
+    assert measure.last_settled({"vblo": 3.2, "vbrn": 1.6}) == ("vblo", 3.2)
+    assert measure.last_settled({"vbrn": 1.6, "vblo": 3.2}) == ("vblo", 3.2)
+    with pytest.raises(measure.MeasureError):
+        measure.last_settled({})
+
+
+def test_post_startup_names_the_last_node(tmp_path, capsys):
+    times = [k * 1e-8 for k in range(801)]
+
+    def write(name, columns):
+        with open(tmp_path / name, "w") as handle:
+            for index, time in enumerate(times):
+                handle.write(" ".join(f"{value:.9e}" for value in [time] + [column[index] for column in columns]) + "\n")
+
+    def step(tau_us):
+        return [0.5 * (1.0 - math.exp(-max(time * 1e6 - 1.0, 0.0) / tau_us)) + 0.1 for time in times]
+
+    (tmp_path / "run.log").write_text("t_vdd90_us = 1.0\n")
+    write("startup.txt", [step(0.2), step(0.2)])
+    for node in measure.WATCHED_NODES:
+        write(f"node_{node}.txt", [step(0.5 if node == "vbrn" else 0.2)])
+    measure.post_startup(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["settle_last_node_us"]) == pytest.approx(0.5 * math.log(500), abs=0.02)
+    assert float(figures["settle_node_vblo_us"]) == pytest.approx(0.2 * math.log(500), abs=0.02)
+
+    (tmp_path / "node_vbrn.txt").write_text("0 0.1\n1e-8 garbled\n")
+    with pytest.raises(measure.MeasureError):
+        measure.post_startup(str(tmp_path))
+    (tmp_path / "node_vbrn.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.post_startup(str(tmp_path))
+
+
 def test_read_figures_and_missing_log(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("gain_db_m40 = 10.5\nnot a figure\ncg_db = -3e-1\n")

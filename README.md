@@ -9,19 +9,21 @@ A DC test mode lets a production tester with DC instruments predict the conversi
 ## Block diagram
 
 ```
- RFP/RFN --fd_match--+-- RFGP/RFGN --+-- RF NMOS pair --+-- IFMP/IFMN --fd_ifbuf-- IFP/IFN
-                     fd_input        +-- Ccp -- RF PMOS pair (self-biased from TAP)
- LOP/LON --fd_match--+-- LOGP/LOGN ---- LO NMOS pair (drains at COM)
+ RFP/RFN --fd_match--+-- RFGP/RFGN --+=[ RF NMOS pair ]=+-- IFMP/IFMN --fd_ifbuf-- IFP/IFN
+                     fd_input        +=[ Ccp -- RF PMOS pair (self-biased from TAP) ]
+ LOP/LON --fd_match--+-- LOGP/LOGN ----=[ LO NMOS pair (drains at COM) ]
                      fd_input
  IBIAS -- fd_bias -- VBLO VBRN VBUF VSINK VTR      XCM -- fd_trim -- TAP
  TEST_EN and test controls -- fd_testsw -- ATBP/ATBN, BIAS_OFF
+
+ [ ] fd_core, drawn in layout/fd_core.tcl and extracted; every other block is schematic
 ```
 
 | block | file | contents |
 |---|---|---|
 | fd_match | cells/fd_match.spice | one L-match leg, series inductor with its Q 8 loss, MIM shunt |
 | fd_input | cells/fd_input.spice | rppd gate bias behind a BIAS_OFF switch, rppd and MIM termination |
-| fd_core | cells/fd_core.spice | LO pair, RF NMOS and PMOS pairs, self-bias, rppd loads, IF node capacitors |
+| fd_core | cells/fd_core.spice, layout/fd_core.tcl | LO pair, RF NMOS and PMOS pairs, self-bias, rppd loads, IF node capacitors, drawn in common centroid |
 | fd_trim | cells/fd_trim.spice | shift resistor and 10 uA bleed legs switched by TRIM0 and TRIM1 |
 | fd_ifbuf | cells/fd_ifbuf.spice | AC-coupled NMOS source followers |
 | fd_bias | cells/fd_bias.spice | threshold-referred VBLO, replica VBRN, buffer and trim references |
