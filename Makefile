@@ -79,8 +79,9 @@ runs/crossings.txt: scripts/crossings.py scripts/crossings.toml benches/*.sp cel
 
 prodtest_mismatch: runs/prodtest_mismatch.txt
 runs/prodtest_mismatch.txt: scripts/prodtest_mismatch.toml benches/prodtest.sp cells/*.spice
-	{ echo "# prodtest on 12 fixed-seed mismatch samples at tt, schematic, through signoff sim"; \
-	  $(SIGNOFF) sim scripts/prodtest_mismatch.toml prodtest --corner tt -j 4 --out build/prodtest_mismatch 2>&1; } > $@
+	{ echo "# Written by make prodtest_mismatch. prodtest on 12 fixed-seed mismatch samples at tt, schematic, through signoff sim"; \
+	  $(SIGNOFF) sim scripts/prodtest_mismatch.toml prodtest --corner tt -j 4 --out build/prodtest_mismatch 2>&1; \
+	  echo "# every sample"; cat build/prodtest_mismatch/spec/values.csv; } > $@
 
 clean:
 	rm -rf build spec
