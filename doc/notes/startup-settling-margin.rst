@@ -42,8 +42,8 @@ The gate resistors in ``fd_input`` are unchanged.
 Results
 -------
 
-All figures are from the schematic, each from ``signoff sim signoff/field_doubler.toml BENCH --corner CORNER`` with the bench and corner given.
-The fast_hot start-up figure before the change is from the last full ``signoff run signoff/field_doubler.toml``.
+The figures before the change are from the schematic, from ``signoff sim signoff/field_doubler.toml startup --corner CORNER``, and the fast_hot one from the last full schematic ``signoff run signoff/field_doubler.toml``.
+The figures after the change are from the extracted core with merged fingers, from the clean run that ``signoff run signoff/field_doubler.toml --only faults`` makes of every row, with the startup bench's 8 us record and 60 ps step.
 
 Start-up (``settle_us`` of the startup bench) and the last bias node to settle within 1 mV:
 
@@ -51,7 +51,7 @@ Start-up (``settle_us`` of the startup bench) and the last bias node to settle w
 Corner     Before (us)  After (us)  Last node, before                   Last node, after
 =========  ===========  ==========  ==================================  =====================
 tt         3.69         1.59        not recorded                        buffer gates, 3.80 us
-slow_cold  4.61         2.40        VBRN, RF gates and COM, over 7 us   buffer gates, 5.68 us
+slow_cold  4.61         2.39        VBRN, RF gates and COM, over 7 us   buffer gates, 5.67 us
 fast_hot   2.94         0.99        not recorded                        RF gates, 2.60 us
 =========  ===========  ==========  ==================================  =====================
 
