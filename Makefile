@@ -10,15 +10,16 @@ CORE_BENCHES := core
 RUNS := runs/vth_length_ss_cold.txt runs/trim_sweep.txt runs/trim_bleed.txt runs/lo_level_sweep.txt \
 	runs/crossings.txt runs/prodtest_mismatch.txt
 
-.PHONY: all test unit rules signoff pending $(BENCHES) runs crossings prodtest_mismatch clean
+.PHONY: all test unit rules signoff pending $(BENCHES) $(CORE_BENCHES) runs crossings prodtest_mismatch clean
 
 all: conv
 
 # ONE BENCH AT ONE CORNER
-$(BENCHES):
+# Every bench simulates the drawn core, so the layout is built and extracted first.
+$(BENCHES): extracted
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-$(CORE_BENCHES):
+$(CORE_BENCHES): layout
 	$(SIGNOFF) sim signoff/fd_core.toml $@ --corner $(CORNER)
 
 # SIGN-OFF TEST
@@ -51,7 +52,7 @@ pending:
 	@cat signoff/pending
 
 # RECORDED ONE-OFF RUNS
-runs: $(RUNS)
+runs: extracted $(RUNS)
 
 scripts/vth_length.sp: scripts/vth_length.py
 	python3 scripts/vth_length.py
