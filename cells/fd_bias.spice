@@ -20,7 +20,7 @@ XMPBUF vbufrep pgate VDD VDD sg13_lv_pmos w=20u l=2u ng=5  ; 10 uA
 * LO GATE BIAS
 * The LO and RF generators run at three and four times their first current. Their PMOS sources are what
 * charge the 20 pF source blocks at power-up, and their output resistance sets the tail after that.
-XMLOREP vgslo vgslo VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3     ; three LO fingers at 7 uA/um
+XMLOREP vgslo vgslo VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3     ; three 2 um LO fingers at 7 uA/um, the core draws 1.75 um at the same density
 * The drop and replica resistors are repeated 1 um wide units, so the drop stays the same ratio of the
 * 4.3 kohm unit that the LO replica was centred on.
 XRLOA vgslo vblorep VSS rppd w=1u l=16.3u                     ; 4.3 kohm units, three in parallel, 0.17 V at 120 uA

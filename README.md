@@ -86,8 +86,7 @@ The transistors sit in one strip on the axis of symmetry, and the MIM capacitors
 
 COM is one Metal4 strap on the axis between the two NMOS pairs.
 Every port and the probed inner nets COM, PGP and PGN are labelled on metal in the top cell.
-DRC shows no error in the kit's deck and LVS matches.
-layout/check_rules.py measures LU.b and the wide-metal spacing rules on the GDS as well: the farthest N+ lies 2.73 um from a substrate tie, and no wide-metal spacing is violated.
+In the CI run, `signoff run signoff/fd_core.toml` shows no DRC error in the kit's deck and an LVS match, and `make rules` (layout/check_rules.py, which measures LU.b and the wide-metal spacing rules on the GDS) finds the farthest N+ 2.73 um from a substrate tie and no wide-metal spacing violated.
 The kit's deck was seen to miss two wide-to-wide spacing cases, which is listed in signoff/pending.
 
 ## Running it
