@@ -5,10 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 
-BENCHES := conv p1db psrr leak cmloop startup prodtest noise blk_ifbuf blk_testsw blk_bias
+BENCHES := conv p1db psrr leak cmloop startup prodtest noise model ctrl_tb ctrl_flow blk_ifbuf blk_testsw blk_bias
 CORE_BENCHES := core
 RUNS := runs/vth_length_ss_cold.txt runs/trim_sweep.txt runs/trim_bleed.txt runs/lo_level_sweep.txt \
-	runs/crossings.txt runs/prodtest_mismatch.txt
+	runs/crossings.txt runs/prodtest_mismatch.txt runs/p1db_tt.txt runs/two_tone_tt.txt runs/model_tt.txt \
+	runs/model_lo_bias_fault_tt.txt runs/model_sweeps_tt.txt runs/lo_power_tt.txt
 
 .PHONY: all test unit rules signoff pending $(BENCHES) $(CORE_BENCHES) runs crossings prodtest_mismatch clean
 
@@ -16,7 +17,7 @@ all: conv
 
 # ONE BENCH AT ONE CORNER
 # Every bench simulates the drawn core, so the layout is built and extracted first.
-$(BENCHES): extracted
+$(BENCHES): extracted rtl
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 $(CORE_BENCHES): layout
@@ -28,6 +29,7 @@ $(CORE_BENCHES): layout
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory extracted || status=1; \
+	$(MAKE) --no-print-directory rtl || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
@@ -69,6 +71,15 @@ runs/trim_bleed.txt: scripts/trim_bleed.sp scripts/run_deck.sh cells/fd_trim.spi
 runs/lo_level_sweep.txt: scripts/lo_level_sweep.sh benches/prodtest.sp cells/*.spice
 	scripts/lo_level_sweep.sh > $@
 
+# DATASHEET PLOTS, COMMITTED
+# Drawn from the recorded runs in runs/. matplotlib is installed here when it is missing.
+PLOTS := doc/compression_tt.png doc/two_tone_tt.png doc/lo_power_tt.png
+.PHONY: plots
+plots: $(PLOTS) doc/fd_core_layout.png
+$(PLOTS) &: scripts/datasheet_plots.py runs/model_sweeps_tt.txt runs/p1db_tt.txt runs/two_tone_tt.txt runs/lo_power_tt.txt
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/datasheet_plots.py runs/model_sweeps_tt.txt runs/p1db_tt.txt runs/two_tone_tt.txt runs/lo_power_tt.txt doc
+
 # LAYOUT PICTURE, COMMITTED
 doc/fd_core_layout.png: layout/plot_layout.py build/layout/fd_core.gds
 	$(PYTHON) layout/plot_layout.py build/layout/fd_core.gds $@
@@ -84,8 +95,49 @@ runs/prodtest_mismatch.txt: scripts/prodtest_mismatch.toml benches/prodtest.sp c
 	  $(SIGNOFF) sim scripts/prodtest_mismatch.toml prodtest --corner tt -j 4 --out build/prodtest_mismatch 2>&1; \
 	  echo "# every sample"; cat build/prodtest_mismatch/spec/values.csv; } > $@
 
+# DATASHEET RECORDS
+# One-off runs at tt on the extracted core, and the model's sweeps, which are too long for CI.
+runs/p1db_tt.txt: benches/p1db.sp cells/*.spice build/layout/fd_core_merged.spice
+	{ echo "# Written by make runs/p1db_tt.txt. p1db at tt, extracted core with merged fingers, through signoff sim"; \
+	  $(SIGNOFF) sim $(CONFIG) p1db --corner tt --out build/p1db_tt 2>&1; } > $@
+
+runs/lo_power_tt.txt: benches/conv.sp cells/*.spice build/layout/fd_core_merged.spice
+	{ echo "# Written by make runs/lo_power_tt.txt. conv at tt with the LO from -6 to +6 dBm, extracted core, through signoff sim"; \
+	  $(SIGNOFF) sim $(CONFIG) conv --corner tt --at plo=-6,-3,0,3,6 -j 3 --out build/lo_power 2>&1; \
+	  echo "# every run"; cat build/lo_power/spec/values.csv; } > $@
+
+runs/two_tone_tt.txt: scripts/two_tone.sp scripts/two_tone.toml cells/*.spice build/layout/fd_core_merged.spice
+	{ echo "# Written by make runs/two_tone_tt.txt. Two tones of -30 dBm at 905 and 906 MHz, tt, extracted core, through signoff sim"; \
+	  $(SIGNOFF) sim scripts/two_tone.toml two_tone --corner tt --out build/two_tone 2>&1; } > $@
+
+runs/model_tt.txt: model/*.sv model/model_bench.py cells/*.spice build/layout/fd_core_merged.spice
+	{ echo "# Written by make runs/model_tt.txt. The model bench at tt, extracted core, through signoff sim"; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt 2>&1; \
+	  echo "# every figure the bench printed"; grep -E '^[a-z0-9_]+ = ' build/model_tt/spec/model/tt/command.log; } > $@
+
+# The LO pair biased from the RF bias line, planted in a copy as signoff's fault run does.
+runs/model_lo_bias_fault_tt.txt: tests/faults/lo_bias_from_rf_line.patch model/*.sv model/model_bench.py cells/*.spice
+	rm -rf build/fault_copy && mkdir -p build/fault_copy/build
+	git ls-files --cached --others --exclude-standard | tar -cf - -T - | tar -xf - -C build/fault_copy
+	cp -r build/layout build/fault_copy/build/
+	cd build/fault_copy && patch -p1 < ../../tests/faults/lo_bias_from_rf_line.patch
+	{ echo "# Written by make runs/model_lo_bias_fault_tt.txt. The model bench at tt with tests/faults/lo_bias_from_rf_line.patch applied to a copy"; \
+	  cd build/fault_copy && $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_fault 2>&1; \
+	  echo "# every figure the bench printed"; grep -E '^[a-z0-9_]+ = ' build/model_fault/spec/model/tt/command.log; } > $@
+
+runs/model_sweeps_tt.txt: scripts/model_sweeps.py runs/model_tt.txt model/*.sv
+	$(PYTHON) scripts/model_sweeps.py runs/model_tt.txt > $@
+
 clean:
 	rm -rf build spec
+
+# TEST CONTROLLER FOR D_COSIM
+# prodtest loads this compiled controller into ngspice, so it is rebuilt before every sign-off run.
+.PHONY: rtl
+rtl: build/rtl/fd_test_ctrl.vvp
+build/rtl/fd_test_ctrl.vvp: rtl/fd_test_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 # DRAWN CORE
 .PHONY: layout
