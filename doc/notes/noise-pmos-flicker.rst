@@ -24,3 +24,11 @@ The largest shares are now the RF NMOS pair (20% each, again mostly flicker), th
 The RF-band noise at the gates is twice the source's own, because the rppd termination matches the source.
 The row stays open in signoff/pending.
 A longer RF NMOS would lower its flicker noise, but it raises the 2f_LO leakage and costs headroom at slow_cold, so it needs its own study.
+
+Third attempt, not adopted
+--------------------------
+
+The RF NMOS pair was made w=60u l=0.26u, four times the gate area at the same W/L, in a copy of the schematic.
+At tt on the schematic (`signoff sim ... --schematic`, noise, conv and leak) the estimate fell to 16.7 dB, still above 14 dB.
+The gain rose to 13.7 dB, and the nominal 2f_LO leakage rose to -46.8 dBm because of the larger gate capacitance on COM.
+Because the row stays missed and the change would cost leakage margin and a new layout, the drawn core keeps w=30u l=0.13u.
