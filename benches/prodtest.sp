@@ -13,10 +13,10 @@ field-doubler DC production test through the test controller, against the transi
 * RF step, and one constant for the match, IF pole, buffer gains and the LO pulse shape. The constant was
 * set once so that the schematic errors at tt, slow_cold and fast_hot are centred, and it is the same for every part.
 .param r_nominal=4.91e3 lo_amplitude_nominal=0.473 rf_step=0.02 k_db=-0.09
-.csparam r_nominal={r_nominal} rf_step={rf_step} k_db={k_db} ready_threshold={vdd/2}
+.csparam r_nominal={r_nominal} rf_step={rf_step} k_db={k_db} logic_threshold={vdd/2}
 
 * LO AND RF SOURCES, SWITCHED ON AFTER THE TEST
-* As in lo_source.sp and rf_source.sp, with both sines starting at t_gain_start.
+* The bench's own LO and RF sources, with both sines starting at t_gain_start.
 VLOP slop 0 dc 0 sin(0 {vlo} 450e6 {t_gain_start})
 VLON slon 0 dc 0 sin(0 {-vlo} 450e6 {t_gain_start})
 RSLOP slop alop 50
@@ -42,7 +42,7 @@ ACTRL_IN [clk rst_n sen sdi] [clk_d rst_n_d sen_d sdi_d] controller_in
 ACTRL [clk_d rst_n_d sen_d sdi_d] [sns_lo_d sns_rf_d bias_off_d rd_if_d ready_d] controller
 ACTRL_OUT [sns_lo_d sns_rf_d bias_off_d rd_if_d ready_d] [snslo snsrf boff rdif ready] controller_out
 
-* TESTER CLOCK, COMMAND AND TEST_EN, 1 KOHM SOURCES
+* TESTER LINES TO THE CONTROLLER AND TEST_EN, 1 KOHM SOURCES
 RCLK tester_clk clk 1k
 RRST_N tester_rst_n rst_n 1k
 RSEN tester_sen sen 1k
@@ -92,16 +92,17 @@ ARELAY_RFN relay_rf (vfrfn rfn) relay
 .control
 set num_threads=1
 save v(atbp) v(atbn) v(ready) v(snslo) v(snsrf) v(boff) v(rdif) v(ifp) v(ifn) v(vrfref) v(lo_bias_held) v(r_drop_held) v(i_lop_held) v(rf_bias_held)
+
 * The RF window is held by truncation-error control at trtol 1, and the 20 ns cap only bounds the DC states.
 * On the gain transient alone from the operating point at tt this reads cg_tran_db 0.006 dB above a run
 * capped at 20 ps, and a 10 ps cap moves that run by 0.001 dB.
 tran 1n $&t_stop 0 20n
 
 * READY AND THE STATE'S CONTROLS AT EVERY READING
-let ready_high = v(ready) gt ready_threshold
-let sense_lo_set = ready_high*(v(snslo) gt ready_threshold)
-let sense_rf_set = ready_high*(v(snsrf) gt ready_threshold)
-let measure_set = ready_high*(v(boff) gt ready_threshold)*(v(rdif) gt ready_threshold)
+let ready_high = v(ready) gt logic_threshold
+let sense_lo_set = ready_high*(v(snslo) gt logic_threshold)
+let sense_rf_set = ready_high*(v(snsrf) gt logic_threshold)
+let measure_set = ready_high*(v(boff) gt logic_threshold)*(v(rdif) gt logic_threshold)
 let ready_at_readings = 0
 let state_at_readings = 0
 foreach time $&t_read_lo_bias $&t_read_r $&t_read_rf_bias $&t_read_if_0_up $&t_read_if_0_down $&t_read_if_1_up $&t_read_if_1_down $&t_read_if_2_up $&t_read_if_2_down
@@ -172,7 +173,7 @@ let cg_error = abs(cg_tran - cg_pred)
 echo "cg_error_db = $&cg_error"
 
 * A reading taken outside its state, or before READY, voids the run.
-if ready_at_readings < 9 or state_at_readings < 9
+if ready_at_readings < readings or state_at_readings < readings
   echo "Error: a reading was taken while READY was low or the controller had not set its state"
 end
 .endc
