@@ -18,3 +18,5 @@ Fix
 
 - Every adc_bridge in front of the controller has in_low equal to in_high, at half the supply.
 - The production-test bench is one transient. The DC test states run first with the controller clocked, the tester holds its readings in track-and-hold stages of its own, and the 600 ns gain measurement in normal operation follows in the same run.
+- The tester holds the clock low whenever the controller is not counting, because each clock cycle costs about 22 time steps.
+- The RF window relies on ngspice's truncation-error control at trtol 1, which ngspice sets itself when XSPICE devices are present. On the gain transient alone it reads 0.006 dB above a run capped at 20 ps.

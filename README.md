@@ -55,7 +55,21 @@ Mismatch rows take the worst of 12 fixed-seed samples.
 | drawn core alone, IF tone frequency (MHz), fd_core.toml | core | 4.9 to 5.1 | 4.989 | 4.995 | 4.985 |
 
 The noise figure is an estimate from time-invariant .noise runs at six LO states, not a periodic noise analysis, and it misses its stretch row.
-The real-number model and the test controller are not built yet, so their rows are open (see signoff/pending).
+The table above is from the CI run of commit 6a2dfd1, before the model, the controller and the controller's place in prodtest were added; the circuits have not changed since.
+The figures of the model and the controller below are from single benches through `signoff sim` on commit 5e42f11's sources, not yet from a whole CI run (see signoff/pending).
+
+| figure | bench | limit | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|---|
+| model against transistor conversion gain (dB) | model | at most 1 | 0.18 | 0.03 | 0.13 | model, parameters from blocks with the extracted core |
+| two-tone input intercept of the model (dBm) | model | stretch, at least -6 | -2.5 | -3.5 | 0.3 | model |
+| DC test prediction error, controller in d_cosim (dB) | prodtest | at most 1.5 | 0.035 | 0.578 | 0.357 | extracted core |
+| controller testbench failures | ctrl_tb | 0 | 0 | | | RTL and model in Icarus |
+| controller outputs unknown after reset | ctrl_tb | 0 | 0 | | | RTL in Icarus |
+| worst setup and hold slack at slow and fast, 5% derate (ns) | ctrl_flow | at least 0 | 13.15 and 0.12 | | | routed netlist, OpenROAD |
+| detailed-route violations | ctrl_flow | 0 | 0 | | | routed netlist, OpenROAD |
+
+The transistor two-tone intercept at tt is -2.4 dBm (runs/two_tone_tt.txt, extracted core).
+The datasheet is doc/datasheet.md.
 signoff prints its rows as met "on the schematic" because every block but fd_core is schematic; fd_core is the merged extracted netlist, which netgen matched to cells/fd_core.spice in the same run.
 The whole CI run took 29 minutes on 8 cores, the spec check of field_doubler.toml 26 minutes of it.
 One conv run at tt took 75 s on the schematic core, 133 s on Magic's extraction and 93 s on the merged netlist (runs/extracted_timing.txt).
@@ -93,7 +107,7 @@ The kit's deck was seen to miss two wide-to-wide spacing cases, which is listed 
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
-It also needs ngspice 45, Magic, the IHP SG13G2 kit under PDK_ROOT, Python 3 with KLayout's module, and make.
+It also needs ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME with Yosys and OpenROAD, Magic, the IHP SG13G2 kit under PDK_ROOT, Python 3 with NumPy and KLayout's module, and make.
 
 On a fresh machine `make test` installs pytest when it is missing, and .ci/run installs KLayout's Python module.
 
@@ -106,6 +120,8 @@ On a fresh machine `make test` installs pytest when it is missing, and .ci/run i
 | `make core` | the drawn core alone at one corner |
 | `make crossings` | the block benches at the crossings, recorded in runs/crossings.txt |
 | `make BENCH CORNER=slow_cold` | one bench at one corner |
+| `make model`, `make ctrl_tb`, `make ctrl_flow` | the model bench, the controller's testbench and its OpenROAD flow |
+| `make plots` | the datasheet's curves from the recorded runs (installs matplotlib when missing) |
 | `make runs` | the recorded one-off runs in runs/ |
 
 Open items, unmet rows and parts not built yet are listed in signoff/pending, which `make test` prints whole.

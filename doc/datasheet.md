@@ -63,7 +63,7 @@ Every row of the specification is listed with its worst value at each corner (th
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
 Transistor figures come from the extracted core with its parallel fingers merged, inside the schematic of the other blocks.
 
-RUN_SENTENCE
+The table is written by scripts/datasheet_table.py from the values of one whole CI run. That run has not been made on this commit yet, so the table is empty and the figures stand in the README, each with its run.
 
 <!-- figures table, written by scripts/datasheet_table.py -->
 <!-- end of figures table -->
@@ -71,7 +71,7 @@ RUN_SENTENCE
 The noise figure is an estimate from time-invariant .noise runs at six LO states, averaged over the LO period, and not a periodic noise analysis, which ngspice does not have.
 It misses its stretch row, and the two attempts to reach it are recorded in doc/notes/noise-pmos-flicker.rst.
 
-MODEL_SENTENCE
+The model bench printed its supply coupling beside the transistor figure: 41.8 dB of rejection on the model at tt (rms mismatch factor) against 37.7 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -47.9 dBm on the model against -49.6 dBm for the worst transistor sample (model bench at tt through `signoff sim`, runs/model_tt.txt; transistor figures from the CI run of commit 6a2dfd1).
 
 ## Deviations from the block budgets
 
@@ -84,10 +84,10 @@ No row of the specification is missed by these, and they are kept here so that a
 
 | quantity | value | source |
 |---|---|---|
-| drawn core | AREA_SENTENCE | |
-| power at tt, 0 dBm LO, IBIAS included | POWER_TT | conv, CI run |
-| core stack with the LO on | STACK_TT | conv, CI run |
-| IF followers, bias generators, trim bleed and IBIAS | REST_TT | difference of the two above |
+| drawn core | 184.6 um by 75 um, 13845 um2 | fd_core.toml, CI run of commit 6a2dfd1 |
+| power at tt, 0 dBm LO, IBIAS included | 1.62 mW | conv, CI run of commit 6a2dfd1, extracted core |
+| core stack with the LO on | 0.509 mA | conv, same run |
+| IF followers, bias generators, trim bleed and IBIAS | 0.84 mA | 1.35 mA of supply current less the stack |
 
 The design split of the remainder is 0.6 mA for the two followers, about 0.3 mA for the bias generators (scaled for start-up) and 20 uA of trim bleed with code 01 (cell comments, not a separate run).
 
