@@ -32,7 +32,7 @@ A DC test mode lets a production tester with DC instruments predict the conversi
 
 ## Results
 
-All figures are from one `make test` in a clean clone with the cells, layout script and benches of this commit (the CI run below), with fd_core drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads.
+All figures are from one `make test` in a clean clone with the cells, layout script and benches of commit 5e42f11 (the CI run below), with fd_core drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads.
 The benches of signoff/field_doubler.toml simulate the extracted core with its parallel fingers merged (build/layout/fd_core_merged.spice), which keeps every capacitor of Magic's extraction.
 Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
 Mismatch rows take the worst of 12 fixed-seed samples.
@@ -50,19 +50,17 @@ Mismatch rows take the worst of 12 fixed-seed samples.
 | 2f_LO power into the RF source, worst of 12 samples (dBm) | leak | at most -35 | -49.6 | | |
 | CM loop phase margin, least of LO rest and crest (deg) | cmloop | at least 45 | 78.1 | 77.4 | 91.0 |
 | start-up settling after VDD at 90% (us) | startup | at most 5 | 1.59 | 2.37 | 0.99 |
-| DC test prediction error (dB) | prodtest | at most 1.5 | 0.03 | 0.57 | 0.36 |
+| DC test prediction error, controller in d_cosim (dB) | prodtest | at most 1.5 | 0.035 | 0.578 | 0.357 |
 | DSB noise figure, estimate from .noise (dB) | noise | stretch, at most 14 | 18.6 | 17.6 | 19.8 |
 | drawn core alone, IF tone frequency (MHz), fd_core.toml | core | 4.9 to 5.1 | 4.989 | 4.995 | 4.985 |
 
 The noise figure is an estimate from time-invariant .noise runs at six LO states, not a periodic noise analysis, and it misses its stretch row.
-The table above is from the CI run of commit 6a2dfd1, before the model, the controller and the controller's place in prodtest were added; the circuits have not changed since.
-The figures of the model and the controller below are from single benches through `signoff sim` on commit 5e42f11's sources, not yet from a whole CI run (see signoff/pending).
+The figures of the model and the controller are from the same CI run of commit 5e42f11.
 
 | figure | bench | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
 | model against transistor conversion gain (dB) | model | at most 1 | 0.18 | 0.03 | 0.13 | model, parameters from blocks with the extracted core |
 | two-tone input intercept of the model (dBm) | model | stretch, at least -6 | -2.5 | -3.5 | 0.3 | model |
-| DC test prediction error, controller in d_cosim (dB) | prodtest | at most 1.5 | 0.035 | 0.578 | 0.357 | extracted core |
 | controller testbench failures | ctrl_tb | 0 | 0 | | | RTL and model in Icarus |
 | controller outputs unknown after reset | ctrl_tb | 0 | 0 | | | RTL in Icarus |
 | worst setup and hold slack at slow and fast, 5% derate (ns) | ctrl_flow | at least 0 | 13.15 and 0.12 | | | routed netlist, OpenROAD |
@@ -71,7 +69,7 @@ The figures of the model and the controller below are from single benches throug
 The transistor two-tone intercept at tt is -2.4 dBm (runs/two_tone_tt.txt, extracted core).
 The datasheet is doc/datasheet.md.
 signoff prints its rows as met "on the schematic" because every block but fd_core is schematic; fd_core is the merged extracted netlist, which netgen matched to cells/fd_core.spice in the same run.
-The whole CI run took 29 minutes on 8 cores, the spec check of field_doubler.toml 26 minutes of it.
+The whole CI run of commit 5e42f11 took 38 minutes on 8 cores, over the 30 minutes that CI aims at. The spec check of field_doubler.toml took 33 minutes of it and the faults 3 minutes. The model bench, the controller flow and prodtest with the controller in d_cosim are the additions since the 29-minute run of commit 6a2dfd1, and the time is listed in signoff/pending.
 One conv run at tt took 75 s on the schematic core, 133 s on Magic's extraction and 93 s on the merged netlist (runs/extracted_timing.txt).
 Supply rejection fell from 36.6 dB to 32.5 dB at slow_cold between the last schematic run and this one, and is the row with the least margin. The change brought both the larger bias generator and the extracted core, and their shares have not been separated yet.
 

@@ -63,15 +63,41 @@ Every row of the specification is listed with its worst value at each corner (th
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
 Transistor figures come from the extracted core with its parallel fingers merged, inside the schematic of the other blocks.
 
-The table is written by scripts/datasheet_table.py from the values of one whole CI run. That run has not been made on this commit yet, so the table is empty and the figures stand in the README, each with its run.
+The table is written by scripts/datasheet_table.py from the values of the CI run of commit 5e42f11 (`env HOME= CI=true bash .ci/run` on a clean clone), which passed.
 
 <!-- figures table, written by scripts/datasheet_table.py -->
+| row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| conversion_gain | conv | at least 4 | 12.34 | 14.5 | 10.03 | 10.03 | 14.5 | dB | extracted core, other blocks schematic |
+| input_p1db | p1db | at least -18 | -14.65 | -15.87 | -14.42 | -15.87 | -14.42 | dBm | extracted core, other blocks schematic |
+| supply_rejection | psrr | at least 30 | 37.71 | 32.5 | 38.52 | 32.5 | 64.29 | dB | extracted core, other blocks schematic |
+| lo2_leakage | leak | at most -35 | -49.61 |  |  | -52.15 | -49.61 | dBm | extracted core, other blocks schematic |
+| power | conv | at most 2.6 | 1.617 |  |  | 1.617 | 1.617 | mW | extracted core, other blocks schematic |
+| port_gate_stress | p1db | at most 1.2 | 0.8142 | 0.8969 | 0.7305 | 0.7305 | 0.8969 | V | extracted core, other blocks schematic |
+| function_tt | conv | at least 4.9, at most 5.1 | 4.998 |  |  | 4.998 | 4.998 | MHz | extracted core, other blocks schematic |
+| function | conv | at least 4.9, at most 5.1 | 4.998 | 4.999 | 4.995 | 4.995 | 4.999 | MHz | extracted core, other blocks schematic |
+| cm_stability | cmloop | at least 45 | 78.13 | 77.4 | 90.99 | 77.4 | 90.99 | deg | extracted core, other blocks schematic |
+| startup | startup | at most 5 | 1.59 | 2.37 | 0.99 | 0.99 | 2.37 | us | extracted core, other blocks schematic |
+| prodtest_accuracy | prodtest | at most 1.5 | 0.03467 | 0.5782 | 0.3569 | 0.03467 | 0.5782 | dB | extracted core, other blocks schematic |
+| model_agreement | model | at most 1 | 0.1774 | 0.03 | 0.128 | 0.03 | 0.1774 | dB | model, parameters from blocks with the extracted core |
+| model_iip3 | model | at least -6 (stretch) | -2.527 | -3.522 | 0.272 | -3.522 | 0.272 | dBm | model, parameters from blocks with the extracted core |
+| noise_figure | noise | at most 14 (stretch) | 18.56 | 17.64 | 19.79 | 17.64 | 19.79 | dB | extracted core, other blocks schematic |
+| ctrl_bench | ctrl_tb | at most 0 | 0 |  |  | 0 | 0 |  | RTL and model in Icarus |
+| ctrl_reset | ctrl_tb | at most 0 | 0 |  |  | 0 | 0 |  | RTL and model in Icarus |
+| ctrl_setup_slack | ctrl_flow | at least 0 | 13.15 |  |  | 13.15 | 13.15 | ns | routed netlist, OpenROAD |
+| ctrl_hold_slack | ctrl_flow | at least 0 | 0.1215 |  |  | 0.1215 | 0.1215 | ns | routed netlist, OpenROAD |
+| ctrl_route | ctrl_flow | at most 0 | 0 |  |  | 0 | 0 |  | routed netlist, OpenROAD |
+| trim_pmos_headroom | p1db | at least 0.12 | 0.1628 | 0.1566 | 0.1585 | 0.1566 | 0.1628 | V | extracted core, other blocks schematic |
+
+| row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| core_function | core | at least 4.9, at most 5.1 | 4.989 | 4.995 | 4.985 | 4.985 | 4.995 | MHz | extracted core alone |
 <!-- end of figures table -->
 
 The noise figure is an estimate from time-invariant .noise runs at six LO states, averaged over the LO period, and not a periodic noise analysis, which ngspice does not have.
 It misses its stretch row, and the two attempts to reach it are recorded in doc/notes/noise-pmos-flicker.rst.
 
-The model bench printed its supply coupling beside the transistor figure: 41.8 dB of rejection on the model at tt (rms mismatch factor) against 37.7 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -47.9 dBm on the model against -49.6 dBm for the worst transistor sample (model bench at tt through `signoff sim`, runs/model_tt.txt; transistor figures from the CI run of commit 6a2dfd1).
+The model bench printed its supply coupling beside the transistor figure: 41.8 dB of rejection on the model at tt (rms mismatch factor) against 37.7 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -47.9 dBm on the model against -49.6 dBm for the worst transistor sample (model bench at tt through `signoff sim`, runs/model_tt.txt; transistor figures from the CI run of commit 5e42f11).
 
 ## Deviations from the block budgets
 
@@ -84,8 +110,8 @@ No row of the specification is missed by these, and they are kept here so that a
 
 | quantity | value | source |
 |---|---|---|
-| drawn core | 184.6 um by 75 um, 13845 um2 | fd_core.toml, CI run of commit 6a2dfd1 |
-| power at tt, 0 dBm LO, IBIAS included | 1.62 mW | conv, CI run of commit 6a2dfd1, extracted core |
+| drawn core | 184.6 um by 75 um, 13845 um2 | fd_core.toml, CI run of commit 5e42f11 |
+| power at tt, 0 dBm LO, IBIAS included | 1.62 mW | conv, CI run of commit 5e42f11, extracted core |
 | core stack with the LO on | 0.509 mA | conv, same run |
 | IF followers, bias generators, trim bleed and IBIAS | 0.84 mA | 1.35 mA of supply current less the stack |
 
