@@ -54,7 +54,11 @@ pending:
 	@cat signoff/pending
 
 # RECORDED ONE-OFF RUNS
-runs: extracted $(RUNS)
+runs: extracted rtl $(RUNS)
+
+# The tester's lines in prodtest, generated from the script's settle counts and waits.
+benches/include/prodtest_tester.sp: scripts/tester_timeline.py
+	$(PYTHON) scripts/tester_timeline.py
 
 scripts/vth_length.sp: scripts/vth_length.py
 	python3 scripts/vth_length.py
@@ -68,7 +72,7 @@ runs/trim_sweep.txt: scripts/trim_sweep.sh benches/conv.sp cells/*.spice
 runs/trim_bleed.txt: scripts/trim_bleed.sp scripts/run_deck.sh cells/fd_trim.spice
 	{ scripts/run_deck.sh scripts/trim_bleed.sp ss -40 1.08; scripts/run_deck.sh scripts/trim_bleed.sp ff 85 1.08; } > $@
 
-runs/lo_level_sweep.txt: scripts/lo_level_sweep.sh benches/prodtest.sp cells/*.spice
+runs/lo_level_sweep.txt: scripts/lo_level_sweep.sh benches/prodtest.sp benches/include/prodtest_tester.sp cells/*.spice build/rtl/fd_test_ctrl.vvp
 	scripts/lo_level_sweep.sh > $@
 
 # DATASHEET PLOTS, COMMITTED
@@ -90,7 +94,7 @@ runs/crossings.txt: scripts/crossings.py scripts/crossings.toml benches/*.sp cel
 	$(PYTHON) scripts/crossings.py > $@ || echo "crossings: a row missed or a run failed, see $@"
 
 prodtest_mismatch: runs/prodtest_mismatch.txt
-runs/prodtest_mismatch.txt: scripts/prodtest_mismatch.toml benches/prodtest.sp cells/*.spice
+runs/prodtest_mismatch.txt: scripts/prodtest_mismatch.toml benches/prodtest.sp benches/include/prodtest_tester.sp cells/*.spice build/rtl/fd_test_ctrl.vvp
 	{ echo "# Written by make prodtest_mismatch. prodtest on 12 fixed-seed mismatch samples at tt, schematic, through signoff sim"; \
 	  $(SIGNOFF) sim scripts/prodtest_mismatch.toml prodtest --corner tt -j 4 --out build/prodtest_mismatch 2>&1; \
 	  echo "# every sample"; cat build/prodtest_mismatch/spec/values.csv; } > $@

@@ -3,7 +3,10 @@ field-doubler supply rejection, 20 mV at 2 MHz on VDD
 .param vrf={sqrt(2*100*1e-3*10**(prf/10))} vlo={sqrt(2*100*1e-3*10**(plo/10))}
 .include $ROOT/benches/include/normal.sp
 .include $ROOT/benches/include/dut.sp
-.option method=gear reltol=1e-4
+* Both halves of the stack take the same time steps, so the tolerance error of the IF nodes is
+* common and cancels in the differential phasor. On all 36 samples of the CI run of commit 5e42f11,
+* reltol 1e-3 moved each rejection under 50 dB by at most 0.08 dB against 1e-4, at 60% of the cost.
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1

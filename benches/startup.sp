@@ -62,7 +62,9 @@ CWXCM wxcm 0 20p
 BWVTR wvtr_in 0 V = v(xdut.xtop.vtr)
 RWVTR wvtr_in wvtr 1k
 CWVTR wvtr 0 20p
-.option method=gear reltol=1e-4
+* At slow_cold, reltol 3e-4 gave the same settle_us (2.37 us) and a final supply current 0.1% off
+* the run at 1e-4, in two thirds of the time; 1e-3 put that current 0.5% off, a quarter of the band.
+.option method=gear reltol=3e-4
 
 .control
 set num_threads=1
