@@ -33,4 +33,6 @@ Fix
 
 A list schedule of 8 slots over the measured times in the specification's order puts the spec check at about 1470 s,
 against 2002 s for the old times, which the same schedule reproduces within 1% of the 1987 s measured.
-The CI time after the change is given in the README with the run that measured it.
+The CI run of commit d033498, which made this change, took 30 minutes 41 s on a clean clone: the spec check 1552 s, its
+faults 184 s. Start-up still ends the spec check (it began at 960 s). Its psrr figures are the rerun's above, and every other
+figure, start-up's included, is the same as in the run of 5e42f11.

@@ -32,7 +32,7 @@ A DC test mode lets a production tester with DC instruments predict the conversi
 
 ## Results
 
-All figures are from one `make test` in a clean clone with the cells, layout script and benches of commit 5e42f11 (the CI run below), with fd_core drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads.
+All figures are from one `make test` in a clean clone with the cells, layout script and benches of commit d033498 (the CI run below), with fd_core drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads.
 The benches of signoff/field_doubler.toml simulate the extracted core with its parallel fingers merged (build/layout/fd_core_merged.spice), which keeps every capacitor of Magic's extraction.
 Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
 Mismatch rows take the worst of 12 fixed-seed samples.
@@ -55,7 +55,7 @@ Mismatch rows take the worst of 12 fixed-seed samples.
 | drawn core alone, IF tone frequency (MHz), fd_core.toml | core | 4.9 to 5.1 | 4.989 | 4.995 | 4.985 |
 
 The noise figure is an estimate from time-invariant .noise runs at six LO states, not a periodic noise analysis, and it misses its stretch row.
-The figures of the model and the controller are from the same CI run of commit 5e42f11.
+The figures of the model and the controller are from the same CI run of commit d033498.
 
 | figure | bench | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,8 @@ The figures of the model and the controller are from the same CI run of commit 5
 The transistor two-tone intercept at tt is -2.4 dBm (runs/two_tone_tt.txt, extracted core).
 The datasheet is doc/datasheet.md.
 signoff prints its rows as met "on the schematic" because every block but fd_core is schematic; fd_core is the merged extracted netlist, which netgen matched to cells/fd_core.spice in the same run.
-The whole CI run of commit 5e42f11 took 38 minutes on 8 cores, over the 30 minutes that CI aims at. The spec check of field_doubler.toml took 33 minutes of it and the faults 3 minutes. The model bench, the controller flow and prodtest with the controller in d_cosim are the additions since the 29-minute run of commit 6a2dfd1, and the time is listed in signoff/pending.
+The whole CI run of commit d033498 took 30 minutes 41 s on 8 cores (`env HOME= CI=true bash .ci/run` in a clean clone), against the 30 minutes that CI aims at: the spec check of field_doubler.toml took 1552 s and its faults 184 s.
+The run of commit 5e42f11 before it took 38 minutes. Since then psrr runs at reltol 1e-3 and startup at 3e-4, in place of 1e-4; every supply rejection sample under 50 dB moved by at most 0.08 dB (one at 59.8 dB by 0.49 dB), and every other figure of the two runs is the same (doc/notes/ci-time-tolerance.rst).
 One conv run at tt took 75 s on the schematic core, 133 s on Magic's extraction and 93 s on the merged netlist (runs/extracted_timing.txt).
 Supply rejection fell from 36.6 dB to 32.5 dB at slow_cold between the last schematic run and this one, and is the row with the least margin. The change brought both the larger bias generator and the extracted core, and their shares have not been separated yet.
 

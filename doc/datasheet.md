@@ -63,14 +63,14 @@ Every row of the specification is listed with its worst value at each corner (th
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
 Transistor figures come from the extracted core with its parallel fingers merged, inside the schematic of the other blocks.
 
-The table is written by scripts/datasheet_table.py from the values of the CI run of commit 5e42f11 (`env HOME= CI=true bash .ci/run` on a clean clone), which passed.
+The table is written by scripts/datasheet_table.py from the values of the CI run of commit d033498 (`env HOME= CI=true bash .ci/run` on a clean clone), which passed.
 
 <!-- figures table, written by scripts/datasheet_table.py -->
 | row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
 |---|---|---|---|---|---|---|---|---|---|
 | conversion_gain | conv | at least 4 | 12.34 | 14.5 | 10.03 | 10.03 | 14.5 | dB | extracted core, other blocks schematic |
 | input_p1db | p1db | at least -18 | -14.65 | -15.87 | -14.42 | -15.87 | -14.42 | dBm | extracted core, other blocks schematic |
-| supply_rejection | psrr | at least 30 | 37.71 | 32.5 | 38.52 | 32.5 | 64.29 | dB | extracted core, other blocks schematic |
+| supply_rejection | psrr | at least 30 | 37.67 | 32.52 | 38.47 | 32.52 | 64.34 | dB | extracted core, other blocks schematic |
 | lo2_leakage | leak | at most -35 | -49.61 |  |  | -52.15 | -49.61 | dBm | extracted core, other blocks schematic |
 | power | conv | at most 2.6 | 1.617 |  |  | 1.617 | 1.617 | mW | extracted core, other blocks schematic |
 | port_gate_stress | p1db | at most 1.2 | 0.8142 | 0.8969 | 0.7305 | 0.7305 | 0.8969 | V | extracted core, other blocks schematic |
@@ -97,7 +97,7 @@ The table is written by scripts/datasheet_table.py from the values of the CI run
 The noise figure is an estimate from time-invariant .noise runs at six LO states, averaged over the LO period, and not a periodic noise analysis, which ngspice does not have.
 It misses its stretch row, and the two attempts to reach it are recorded in doc/notes/noise-pmos-flicker.rst.
 
-The model bench printed its supply coupling beside the transistor figure: 41.8 dB of rejection on the model at tt (rms mismatch factor) against 37.7 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -47.9 dBm on the model against -49.6 dBm for the worst transistor sample (model bench at tt through `signoff sim`, runs/model_tt.txt; transistor figures from the CI run of commit 5e42f11).
+The model bench printed its supply coupling beside the transistor figure: 41.8 dB of rejection on the model at tt (rms mismatch factor) against 37.7 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -47.9 dBm on the model against -49.6 dBm for the worst transistor sample (model bench at tt through `signoff sim`, runs/model_tt.txt; transistor figures from the CI run of commit d033498).
 
 ## Deviations from the block budgets
 
@@ -110,8 +110,8 @@ No row of the specification is missed by these, and they are kept here so that a
 
 | quantity | value | source |
 |---|---|---|
-| drawn core | 184.6 um by 75 um, 13845 um2 | fd_core.toml, CI run of commit 5e42f11 |
-| power at tt, 0 dBm LO, IBIAS included | 1.62 mW | conv, CI run of commit 5e42f11, extracted core |
+| drawn core | 184.6 um by 75 um, 13845 um2 | fd_core.toml, CI run of commit d033498 |
+| power at tt, 0 dBm LO, IBIAS included | 1.62 mW | conv, CI run of commit d033498, extracted core |
 | core stack with the LO on | 0.509 mA | conv, same run |
 | IF followers, bias generators, trim bleed and IBIAS | 0.84 mA | 1.35 mA of supply current less the stack |
 
