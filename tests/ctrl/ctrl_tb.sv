@@ -180,15 +180,21 @@ module ctrl_tb;
   real lo_bias, rf_bias, r_measured, if_rest, if_up, if_down, gain, expected_gain;
   real lo_offsets[3];
 
+  // One sense state with the pins floating: both bus lines must read the bias, and their mean is the reading.
+  task automatic sense_bias(input logic [1:0] state, input int settle, input real expected,
+                            input string pair, input string figure, output real reading);
+    command(state, settle);
+    check(near(atbp, expected, VOLT_TOLERANCE) && near(atbn, expected, VOLT_TOLERANCE),
+          $sformatf("%s reads %g V and %g V, %s bias %g V", state_name(state), atbp, atbn, pair, expected));
+    reading = (atbp + atbn) / 2.0;
+    $display("%s = %.6f", figure, reading);
+  endtask
+
   task automatic production_test();
     test_en = 1'b1;
 
     // SENSE_LO, PINS FLOATING
-    command(SENSE_LO, 25);
-    check(near(atbp, dut.LO_BIAS, VOLT_TOLERANCE) && near(atbn, dut.LO_BIAS, VOLT_TOLERANCE),
-          $sformatf("SENSE_LO reads %g V and %g V, LO bias %g V", atbp, atbn, dut.LO_BIAS));
-    lo_bias = (atbp + atbn) / 2.0;
-    $display("test_lo_bias_v = %.6f", lo_bias);
+    sense_bias(SENSE_LO, 25, dut.LO_BIAS, "LO", "test_lo_bias_v", lo_bias);
 
     // RPPD FROM THE PIN CURRENT
     // Current flows out of LOP here, and its sign is turned to give a positive resistance.
@@ -204,11 +210,7 @@ module ctrl_tb;
     force_lop = 1'b0;
 
     // SENSE_RF, PINS FLOATING
-    command(SENSE_RF, 40);
-    check(near(atbp, dut.RF_BIAS, VOLT_TOLERANCE) && near(atbn, dut.RF_BIAS, VOLT_TOLERANCE),
-          $sformatf("SENSE_RF reads %g V and %g V, RF bias %g V", atbp, atbn, dut.RF_BIAS));
-    rf_bias = (atbp + atbn) / 2.0;
-    $display("test_rf_bias_v = %.6f", rf_bias);
+    sense_bias(SENSE_RF, 40, dut.RF_BIAS, "RF", "test_rf_bias_v", rf_bias);
     expect_bus_off("SENSE_RF");
 
     // PINS FORCED AT THE SENSED BIAS BEFORE MEASURE
