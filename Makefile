@@ -5,7 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 
-BENCHES := conv p1db psrr leak cmloop startup prodtest noise model ctrl_tb ctrl_flow blk_ifbuf blk_testsw blk_bias
+# Every layout/fd_*.tcl draws one block into build/layout/BLOCK.gds, and signoff/BLOCK.toml extracts it.
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/fd_*.tcl))
+
+BENCHES := conv p1db psrr leak lo_range cmloop startup prodtest noise model ctrl_tb ctrl_flow blk_ifbuf blk_testsw blk_bias
 CORE_BENCHES := core
 RUNS := runs/vth_length_ss_cold.txt runs/trim_sweep.txt runs/trim_bleed.txt runs/lo_level_sweep.txt \
 	runs/crossings.txt runs/prodtest_mismatch.txt runs/p1db_tt.txt runs/two_tone_tt.txt runs/model_tt.txt \
@@ -41,7 +44,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 rules:
-	$(PYTHON) layout/check_rules.py build/layout/fd_core.gds --top fd_core
+	@status=0; for block in $(DRAWN); do \
+	  $(PYTHON) layout/check_rules.py build/layout/$$block.gds --top $$block || status=1; \
+	done; exit $$status
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -79,19 +84,34 @@ runs/lo_level_sweep.txt: scripts/lo_level_sweep.sh benches/prodtest.sp benches/i
 # Drawn from the recorded runs in runs/. matplotlib is installed here when it is missing.
 PLOTS := doc/compression_tt.png doc/two_tone_tt.png doc/lo_power_tt.png
 .PHONY: plots
-plots: $(PLOTS) doc/fd_core_layout.png
+plots: $(PLOTS) doc/fd_core_layout.png doc/drawn_blocks.png
 $(PLOTS) &: scripts/datasheet_plots.py runs/model_sweeps_tt.txt runs/p1db_tt.txt runs/two_tone_tt.txt runs/lo_power_tt.txt
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/datasheet_plots.py runs/model_sweeps_tt.txt runs/p1db_tt.txt runs/two_tone_tt.txt runs/lo_power_tt.txt doc
 
-# LAYOUT PICTURE, COMMITTED
-doc/fd_core_layout.png: layout/plot_layout.py build/layout/fd_core.gds
-	$(PYTHON) layout/plot_layout.py build/layout/fd_core.gds $@
+# LAYOUT PICTURES, COMMITTED
+doc/fd_core_layout.png: layout/plot_blocks.py build/layout/fd_core.gds
+	$(PYTHON) layout/plot_blocks.py $@ build/layout/fd_core.gds
+
+doc/drawn_blocks.png: layout/plot_blocks.py $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON) layout/plot_blocks.py $@ $(DRAWN:%=build/layout/%.gds)
 
 # The recorders keep their output when a case misses, so that the miss is recorded too.
 crossings: runs/crossings.txt
 runs/crossings.txt: scripts/crossings.py scripts/crossings.toml benches/*.sp cells/*.spice
 	$(PYTHON) scripts/crossings.py > $@ || echo "crossings: a row missed or a run failed, see $@"
+
+# Supply rejection of the drawn blocks against their schematics, and at 1, 2 and 4 MHz on 12 samples at every corner.
+.PHONY: psrr_shares psrr_frequencies
+psrr_shares: runs/psrr_shares_slow_cold.txt
+runs/psrr_shares_slow_cold.txt: scripts/psrr_shares.sh benches/psrr.sp cells/*.spice
+	scripts/psrr_shares.sh slow_cold > $@
+
+psrr_frequencies: runs/psrr_frequencies.txt
+runs/psrr_frequencies.txt: benches/psrr.sp benches/include/supply.sp cells/*.spice
+	{ echo "# Written by make psrr_frequencies. psrr with 20 mV at 1, 2 and 4 MHz, 12 fixed-seed samples at every corner, drawn blocks extracted, through signoff sim"; \
+	  $(SIGNOFF) sim $(CONFIG) psrr --corner tt,slow_cold,fast_hot --at fripple=1e6,2e6,4e6 -j 5 --out build/psrr_frequencies 2>&1 | grep -v '_sample_'; \
+	  echo "# every sample"; cat build/psrr_frequencies/spec/values.csv; } > $@
 
 prodtest_mismatch: runs/prodtest_mismatch.txt
 runs/prodtest_mismatch.txt: scripts/prodtest_mismatch.toml benches/prodtest.sp benches/include/prodtest_tester.sp cells/*.spice build/rtl/fd_test_ctrl.vvp
@@ -100,22 +120,22 @@ runs/prodtest_mismatch.txt: scripts/prodtest_mismatch.toml benches/prodtest.sp b
 	  echo "# every sample"; cat build/prodtest_mismatch/spec/values.csv; } > $@
 
 # DATASHEET RECORDS
-# One-off runs at tt on the extracted core, and the model's sweeps, which are too long for CI.
+# One-off runs at tt with the drawn blocks extracted, and the model's sweeps, which are too long for CI.
 runs/p1db_tt.txt: benches/p1db.sp cells/*.spice build/layout/fd_core_merged.spice
-	{ echo "# Written by make runs/p1db_tt.txt. p1db at tt, extracted core with merged fingers, through signoff sim"; \
+	{ echo "# Written by make runs/p1db_tt.txt. p1db at tt, drawn blocks extracted with merged fingers, through signoff sim"; \
 	  $(SIGNOFF) sim $(CONFIG) p1db --corner tt --out build/p1db_tt 2>&1; } > $@
 
 runs/lo_power_tt.txt: benches/conv.sp cells/*.spice build/layout/fd_core_merged.spice
-	{ echo "# Written by make runs/lo_power_tt.txt. conv at tt with the LO from -6 to +6 dBm, extracted core, through signoff sim"; \
+	{ echo "# Written by make runs/lo_power_tt.txt. conv at tt with the LO from -6 to +6 dBm, drawn blocks extracted, through signoff sim"; \
 	  $(SIGNOFF) sim $(CONFIG) conv --corner tt --at plo=-6,-3,0,3,6 -j 3 --out build/lo_power 2>&1; \
 	  echo "# every run"; cat build/lo_power/spec/values.csv; } > $@
 
 runs/two_tone_tt.txt: scripts/two_tone.sp scripts/two_tone.toml cells/*.spice build/layout/fd_core_merged.spice
-	{ echo "# Written by make runs/two_tone_tt.txt. Two tones of -30 dBm at 905 and 906 MHz, tt, extracted core, through signoff sim"; \
+	{ echo "# Written by make runs/two_tone_tt.txt. Two tones of -30 dBm at 905 and 906 MHz, tt, drawn blocks extracted, through signoff sim"; \
 	  $(SIGNOFF) sim scripts/two_tone.toml two_tone --corner tt --out build/two_tone 2>&1; } > $@
 
 runs/model_tt.txt: model/*.sv model/model_bench.py cells/*.spice build/layout/fd_core_merged.spice
-	{ echo "# Written by make runs/model_tt.txt. The model bench at tt, extracted core, through signoff sim"; \
+	{ echo "# Written by make runs/model_tt.txt. The model bench at tt, drawn blocks extracted, through signoff sim"; \
 	  $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt 2>&1; \
 	  echo "# every figure the bench printed"; grep -E '^[a-z0-9_]+ = ' build/model_tt/spec/model/tt/command.log; } > $@
 
@@ -143,16 +163,30 @@ build/rtl/fd_test_ctrl.vvp: rtl/fd_test_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# DRAWN CORE
-.PHONY: layout
-layout:
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/fd_core.tcl
-	$(PYTHON) layout/add_extblock.py build/layout/fd_core.gds
+# DRAWN BLOCKS
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# Every bench of field_doubler.toml simulates the core with its parallel fingers merged, which
-# keeps every capacitor of Magic's extraction and costs about a third less time.
-.PHONY: extracted
-extracted: layout
-	$(SIGNOFF) extract signoff/fd_core.toml fd_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/fd_core.spice build/layout/fd_core_merged.spice
+.PHONY: layout extracted FORCE
+layout: $(DRAWN:%=layout-%)
+layout-%: FORCE
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl
+	$(PYTHON) layout/add_extblock.py build/layout/$*.gds
+
+# Every bench of field_doubler.toml simulates each drawn block with its parallel fingers merged,
+# which keeps every capacitor of Magic's extraction and costs about a third less time.
+extracted: $(DRAWN:%=extracted-%)
+extracted-%: layout-%
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/layout/$*_merged.spice
+
+# One imbalance at a time on the schematic, to rank what turns supply ripple into IF ripple.
+.PHONY: psrr_sensitivity
+psrr_sensitivity: runs/psrr_sensitivity_slow_cold.txt
+runs/psrr_sensitivity_slow_cold.txt: scripts/psrr_sensitivity.py benches/psrr.sp cells/*.spice
+	$(PYTHON) scripts/psrr_sensitivity.py slow_cold > $@
+
+# ONE DRAWN BLOCK ALONE
+# DRC, LVS, extraction and the block's own row at every corner, for example `make signoff-fd_trim`.
+signoff-%: extracted-%
+	$(SIGNOFF) run signoff/$*.toml

@@ -24,10 +24,10 @@ RRFN vbrn grfn 10k
 CRFN grfn 0 6.4p
 
 * FOLLOWER GATES AND MIRROR LINES
-* The IF buffer reaches its follower gates through 0.58 Mohm, each held by a 2 pF coupling capacitor.
-RBUFP vbuf gbufp 580k
+* The IF buffer reaches its follower gates through 0.13 Mohm, each held by a 2 pF coupling capacitor.
+RBUFP vbuf gbufp 130k
 CBUFP gbufp 0 2p
-RBUFN vbuf gbufn 580k
+RBUFN vbuf gbufn 130k
 CBUFN gbufn 0 2p
 CSINK vsink 0 1p
 CTR vtr 0 1p

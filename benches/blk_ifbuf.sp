@@ -26,6 +26,27 @@ xdut vdd 0 dutp dutn ifp ifn vbuf vsink fd_ifbuf
 XRL ifp ifn 0 rppd w=1u l=7.5u
 XCL ifp ifn cap_cmim w=36.5u l=36.5u
 
+* NOISE REPLICAS
+* Extraction renumbers the devices of the block, so the noise of each group is read as the short-circuit
+* current of a replica held at the block's operating point, and carried to the output by the block's own
+* transfer from a gate or output node. Each share counts both halves, which are equal by symmetry. The replicas
+* start off and take their levels just before the noise run.
+vrepsupply repsupply 0 dc {vdd}
+vrepgate repgate 0 dc {vbias}
+vrepout repout 0 dc {vbias}
+vrepsink repsink 0 dc 0
+vfollowersense repsupply followerdrain dc 0
+XMFREP followerdrain repgate repout 0 sg13_lv_nmos w=100u l=0.13u ng=10   ; model computes as and ad
+hfollower followernoise 0 vfollowersense 1
+vsinksense repout sinkdrain dc 0
+XMSREP sinkdrain repsink 0 0 sg13_lv_nmos w=48u l=0.5u ng=24   ; model computes as and ad
+hsink sinknoise 0 vsinksense 1
+vresistorsense repgate resistorend dc 0
+XRREP repgate resistorend 0 rhigh w=0.5u l=39u
+hresistor resistornoise 0 vresistorsense 1
+ioutputprobe 0 ifp dc 0 ac 0
+igateprobe 0 xdut.gp dc 0 ac 0
+
 * The coupling capacitors are charged to the bias point at the first crest of the cosine stimulus.
 .ic v(xdut.gp)={vbias+swing} v(xdut.gn)={vbias-swing}
 
@@ -38,6 +59,24 @@ let gain = db(v(ifp,ifn)/v(ifmp,ifmn))
 let input_pf = 1e12*imag(i(vsensep)/v(ifmp))/(2*pi*5e6)
 echo "gain_db = $&gain"
 echo "input_cap_pf = $&input_pf"
+set gain_nominal = "$&gain"
+
+* GAIN AGAINST THE GATE LEVEL
+* VBUF carries no DC current, so a step of the bias source moves the follower gates by as much.
+let level = @vbias[dc]
+set level = "$&level"
+alter vbias dc = $level + 5m
+ac lin 1 5meg 5meg
+let shift = abs(db(v(ifp,ifn)/v(ifmp,ifmn)) - $gain_nominal)
+set shift_up = "$&shift"
+alter vbias dc = $level - 5m
+ac lin 1 5meg 5meg
+let shift = abs(db(v(ifp,ifn)/v(ifmp,ifmn)) - $gain_nominal)
+if shift < $shift_up
+  let shift = $shift_up
+end
+echo "gain_shift_5mv_db = $&shift"
+alter vbias dc = $level
 
 * INPUT HIGH-PASS CORNER
 ac dec 20 10k 10meg
@@ -64,22 +103,48 @@ echo "supply_rejection_db = $&rejection"
 * The save list is cleared first because ngspice runs no noise analysis while one is set.
 delete all
 alter @vinp[acmag]=0.5
+op
+let gate_level = v(xdut.gp)
+let output_level = v(ifp)
+let sink_level = v(vsink)
+alter vrepgate dc = $&gate_level
+alter vrepout dc = $&output_level
+alter vrepsink dc = $&sink_level
 noise v(ifp,ifn) vinp lin 1 5meg 5meg 1
 let total = onoise_spectrum^2
-let gate_bias = onoise_n.xdut.xrp.nr1^2 + onoise_n.xdut.xrn.nr1^2
-let followers = onoise_n.xdut.xmfp.nsg13_lv_nmos^2 + onoise_n.xdut.xmfn.nsg13_lv_nmos^2
-let sinks = onoise_n.xdut.xmsp.nsg13_lv_nmos^2 + onoise_n.xdut.xmsn.nsg13_lv_nmos^2
 let sources = onoise_n.xrsp.nr1^2 + onoise_n.xrsn.nr1^2
 let density = onoise_spectrum*1e9
-let share = 100*gate_bias/total
-let follower_share = 100*followers/total
-let sink_share = 100*sinks/total
 let source_share = 100*sources/total
-echo "noise_nv = $&density"
+set total = "$&total"
+set density = "$&density"
+set source_share = "$&source_share"
+noise v(followernoise) vinp lin 1 5meg 5meg 1
+set follower_current = "$&onoise_spectrum"
+noise v(sinknoise) vinp lin 1 5meg 5meg 1
+set sink_current = "$&onoise_spectrum"
+noise v(resistornoise) vinp lin 1 5meg 5meg 1
+set resistor_current = "$&onoise_spectrum"
+
+* The follower and sink currents both enter at the output node, the resistor current at the gate.
+alter @vinp[acmag]=0
+alter @vsupply[acmag]=0
+alter ioutputprobe acmag = 1
+ac lin 1 5meg 5meg
+let transfer = mag(v(ifp,ifn))
+set output_transfer = "$&transfer"
+alter ioutputprobe acmag = 0
+alter igateprobe acmag = 1
+ac lin 1 5meg 5meg
+let gate_transfer = mag(v(ifp,ifn))
+alter igateprobe acmag = 0
+let share = 200*($resistor_current*gate_transfer)^2/$total
+let follower_share = 200*($follower_current*$output_transfer)^2/$total
+let sink_share = 200*($sink_current*$output_transfer)^2/$total
+echo "noise_nv = $density"
 echo "bias_noise_pct = $&share"
 echo "follower_noise_pct = $&follower_share"
 echo "sink_noise_pct = $&sink_share"
-echo "source_noise_pct = $&source_share"
+echo "source_noise_pct = $source_share"
 save v(ifp) v(ifn) v(ifmp) v(ifmn) i(vsupply)
 
 * SMALL SIGNAL TRANSIENT

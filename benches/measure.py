@@ -183,6 +183,12 @@ def post_cmloop(directory):
 WATCHED_NODES = ("vblo", "lo_gates", "vbrn", "rf_gates", "com", "vbuf", "buffer_gates", "tap", "xcm", "vtr")
 NODE_BAND_V = 1e-3
 
+# The IF output's operating point is the buffer gates and VBUF. 5 mV at a follower gate moves the
+# buffer's 5 MHz gain by about 0.0015 dB (blk_ifbuf prints gain_shift_5mv_db), because the sinks set
+# the follower current, so the band holds the output level rather than the gain.
+OUTPUT_NODES = ("vbuf", "buffer_gates")
+OUTPUT_BAND_V = 5e-3
+
 
 def post_startup(directory):
     figures = read_figures(os.path.join(directory, "run.log"))
@@ -212,6 +218,16 @@ def post_startup(directory):
     node, time = last_settled(node_settles)
     print(f"note: {node} is the last node to settle within {NODE_BAND_V * 1e3:g} mV")
     print(f"settle_last_node_us = {time:.3f}")
+
+    # The output row has no fallback: a node still moving at the end of the record leaves it unmeasured.
+    output_settles = {}
+    for node in OUTPUT_NODES:
+        node_times, node_values = read_table(os.path.join(directory, f"node_{node}.txt"), 2)
+        node_times_us = [time * 1e6 for time in node_times]
+        output_settles[node], _ = settle_time(node_times_us, node_values, supply_up, 0.0, band=OUTPUT_BAND_V)
+    node, time = last_settled(output_settles)
+    print(f"note: {node} is the last output node to settle within {OUTPUT_BAND_V * 1e3:g} mV")
+    print(f"settle_output_us = {time:.3f}")
 
 
 # NOISE FIGURE ESTIMATE

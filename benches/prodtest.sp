@@ -10,9 +10,10 @@ field-doubler DC production test through the test controller, against the transi
 
 * FIXED FORMULA CONSTANTS
 * Nominal bias resistance of one LO gate (read at tt), LO amplitude at the gates for 0 dBm (cmloop at tt),
-* RF step, and one constant for the match, IF pole, buffer gains and the LO pulse shape. The constant was
-* set once so that the schematic errors at tt, slow_cold and fast_hot are centred, and it is the same for every part.
-.param r_nominal=4.91e3 lo_amplitude_nominal=0.473 rf_step=0.02 k_db=-0.09
+* RF step, and one constant for the match, IF pole, buffer gains and the LO pulse shape. The constant is
+* centred on the errors at tt, slow_cold and fast_hot with the drawn blocks extracted, and it is the same for every part.
+* It and the LO amplitude were set again when the terminations were corrected for their rppd heads.
+.param r_nominal=4.91e3 lo_amplitude_nominal=0.437 rf_step=0.02 k_db=-0.89
 .csparam r_nominal={r_nominal} rf_step={rf_step} k_db={k_db} logic_threshold={vdd/2}
 
 * LO AND RF SOURCES, SWITCHED ON AFTER THE TEST

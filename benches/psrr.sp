@@ -7,6 +7,8 @@ field-doubler supply rejection, 20 mV at 2 MHz on VDD
 * common and cancels in the differential phasor. On all 36 samples of the CI run of commit 5e42f11,
 * reltol 1e-3 moved each rejection under 50 dB by at most 0.08 dB against 1e-4, at 60% of the cost.
 .option method=gear reltol=1e-3
+* The window holds whole ripple periods: 500 ns at 2 and 4 MHz, 1 us at 1 MHz.
+.csparam fripple={fripple} twin={max(500n, 1/fripple)} tstop={200n + max(500n, 1/fripple)}
 
 .control
 set num_threads=1
@@ -19,8 +21,8 @@ foreach ripple 0 0.02
   reset
   * The RF is off, so the step only has to follow the LO. 50 ps moved the worst of two
   * samples by 0.01 dB against 20 ps and saves a quarter of the run.
-  tran 50p 700n 200n
-  let w = 2*pi*2e6
+  tran 50p $&tstop 200n
+  let w = 2*pi*fripple
   let vif = v(ifp) - v(ifn)
   let vnode = v(xdut.xtop.ifmp) - v(xdut.xtop.ifmn)
   let cif = vif*cos(w*time)
@@ -29,12 +31,12 @@ foreach ripple 0 0.02
   let snode = vnode*sin(w*time)
   let csu = v(vdd)*cos(w*time)
   let ssu = v(vdd)*sin(w*time)
-  meas tran ci integ cif from=200n to=700n
-  meas tran si integ sif from=200n to=700n
-  meas tran cn integ cnode from=200n to=700n
-  meas tran sn integ snode from=200n to=700n
-  meas tran cs integ csu from=200n to=700n
-  meas tran ss integ ssu from=200n to=700n
+  meas tran ci integ cif from=200n to=$&tstop
+  meas tran si integ sif from=200n to=$&tstop
+  meas tran cn integ cnode from=200n to=$&tstop
+  meas tran sn integ snode from=200n to=$&tstop
+  meas tran cs integ csu from=200n to=$&tstop
+  meas tran ss integ ssu from=200n to=$&tstop
   if $ripple = 0
     set quiet_ci = "$&ci"
     set quiet_si = "$&si"
@@ -43,7 +45,7 @@ foreach ripple 0 0.02
   end
 end
 
-let scale = 2/500n
+let scale = 2/twin
 let asupply = scale*sqrt(cs^2 + ss^2)
 let aif = scale*sqrt((ci - $quiet_ci)^2 + (si - $quiet_si)^2)
 let anode = scale*sqrt((cn - $quiet_cn)^2 + (sn - $quiet_sn)^2)

@@ -7,8 +7,8 @@ XMLOP LOP LOGP VSS fd_match L=39.5n C=2.3p f0=450e6     ; 50 ohm to about 250 oh
 XMLON LON LOGN VSS fd_match L=39.5n C=2.3p f0=450e6
 
 * GATE BIAS AND TERMINATION
-XINRF VDD VSS RFGP RFGN VBRN BIAS_OFF fd_input RT_L=2.4u
-XINLO VDD VSS LOGP LOGN VBLO BIAS_OFF fd_input RT_L=2u RB_L=9.5u   ; lower gate resistance, the LO gates and source blocks charge through it at power-up
+XINRF VDD VSS RFGP RFGN VBRN BIAS_OFF fd_input_rf
+XINLO VDD VSS LOGP LOGN VBLO BIAS_OFF fd_input_lo   ; lower gate resistance, the LO gates and source blocks charge through it at power-up
 
 * MIXER CORE AND TRIM
 XCORE VDDC VSS LOGP LOGN RFGP RFGN IFMP IFMN XCM TAP PB fd_core

@@ -114,3 +114,65 @@ Cases R1 to R13 come from the first review of the plan, S1 from the second, and 
 Two changes to the plan came out of this work.
 fd_trim has one more port (VTR), for S1.
 fd_core brings its PMOS self-bias node out as PB, tied to TAP at the top, so that the cmloop bench can open the loop there.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's section on margins, drawn blocks and an I/Q pair was reviewed the same way, against the landed circuit and its recorded runs.
+R19 to R23 concern the I/Q pair, which is not built yet, so each is covered by the pair's work and its configuration when they come.
+M1 to M4 are the margin cases found on the landed single mixer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Each IF buffer input is a high-pass of about 0.4 us, so a window read by one-period integrals carries a decaying start-up term whose size depends on each channel's start phase. Between the I and Q channels it can reach 2.7 degrees or 0.39 dB, which alone caps image rejection near 33 dB.
+     - risks the pair's phase and image rejection rows
+     - Each channel's window is read by a least-squares fit of the two IF quadratures with an offset, a ramp and a quadratic term.
+     - the pair's bench with a known-answer test and one recorded run with a later window, when the pair is built (not built yet).
+   * - R20
+     - At the first plan's limits, 1.0 dB of gain imbalance and 2 degrees give 24.4 dB of image rejection, under the 25 dB row. The two lumped LO inductors are identical in every mismatch run, and a 1% difference alone gives 1.1 to 1.3 degrees.
+     - risks the image rejection row
+     - The image rejection is budgeted as one error vector of at most 11.9%, the rows are 0.7 dB and 2 degrees, image rejection is computed per sample, and the datasheet states the LO inductor matching.
+     - the pair's bench and a recorded run with the Q LO inductor at plus and minus 1%, when the pair is built (not built yet).
+   * - R21
+     - One VBUF source for four 0.2 Mohm gate resistors makes the pair's buffer gates settle a third slower, past the 5 us row at slow_cold. VBLO carries twice the single mixer's capacitance from the same current.
+     - risks the pair's start-up row
+     - Each fd_ifbuf gets its own VBUF filter, or a VBUF source resistance far below its gate resistors, and the pair has start-up and CM loop rows.
+     - the pair's startup and cmloop benches at every corner, when the pair is built (not built yet). The single mixer's gate resistors are now 0.13 Mohm (M2), which shortens this time constant by a third.
+   * - R22
+     - Two cores on one RF gate node lower the gate resistance from about 200 to 152 ohm, which the single mixer's DC formula does not see, so it over-predicts each core by about 1 dB and reaches 1.71 dB with the crossing case.
+     - risks the pair's prediction row
+     - The pair has its own constant, set once at tt on the pair, and a prediction row at every corner and both passive crossings.
+     - the pair's prodtest, which comes with the work that draws and tests the pair (not built yet).
+   * - R23
+     - Twelve samples of the pair at three corners and its other rows add about 20 minutes to CI.
+     - risks the CI time, no row
+     - A merged-finger netlist for every drawn leaf, all of one sample's figures from one run, ratio figures at the coarsest tolerance checked against 1e-4, one pair run timed first, and recorded make targets for what does not fit.
+     - the whole CI time in the README with the pair's share, when the pair is built (not built yet). Every drawn leaf of the single mixer already has its merged netlist.
+   * - M1
+     - Supply ripple at 1 MHz on 12 mismatch samples with other seeds gives 31.7 dB at slow_cold, and the 2 MHz row itself has 2.5 dB of margin, against the plan's 36 dB budget at the worst corner.
+     - risks supply_rejection
+     - The shares were separated first (runs/psrr_shares_slow_cold.txt): the larger bias generator moved the schematic's worst sample by 0.2 dB, and the extracted core adds no asymmetry of its own (89 dB without mismatch). The threshold mismatch of the RF NMOS pair dominates, through the supply's modulation of the DC offset it leaves on the IF nodes (runs/psrr_sensitivity_slow_cold.txt, doc/notes/supply-rejection-budget.rst). No change tried so far reaches 36 dB without costing another row.
+     - the project row supply_rejection_budget (2 MHz, worst of 12, every corner), and `make psrr_frequencies` for 1, 2 and 4 MHz (runs/psrr_frequencies.txt).
+   * - M2
+     - In the startup run at slow_cold the IF buffer gates are still rising at the end of the 6 us record, because the 0.2 Mohm rhigh gate resistors are slowest there.
+     - risks the output level after start-up
+     - The gate resistors are 0.13 Mohm. The bench judges VBUF and both gates against 5 mV, which moves the buffer's gain by under 0.002 dB (blk_ifbuf, gain_shift_5mv_db).
+     - the project row startup_output, from the same startup run as the specification's row.
+   * - M3
+     - Power at tt is 1.62 mW against the plan's 1.6 mW, after the bias generators were scaled for start-up.
+     - minor
+     - The follower sinks carry 0.24 mA in place of 0.3 mA, and the corrected terminations lower the stack current.
+     - the project row power_budget (at most 1.45 mW at tt), from the conv run.
+   * - M4
+     - Gain moves about 1 dB per dB of LO power below 0 dBm, and at +6 dBm the LO gates reach 1.28 V, over their rating, while the datasheet gave no LO range.
+     - risks gain and the gate rating with a weak or strong LO
+     - The datasheet states -3 to +3 dBm as the LO range.
+     - the lo_range bench at every corner with its three project rows (gain at -3 and +3 dBm, gate stress at +3 dBm).

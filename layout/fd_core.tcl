@@ -1,61 +1,7 @@
 # HELPERS
 # Coordinates are in microns, with the axis of symmetry at x = 0.
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
-# Paints a via box centred on (x, y) together with both metals around it.
-proc via {type x y {w 0.3} {h 0.3}} {
-    set hw [expr {$w / 2.0}]
-    set hh [expr {$h / 2.0}]
-    box values [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-    paint $type
-}
-
-# Magic keeps one contact type per tile, so the cuts of a stack step sideways by dx.
-proc stack {from to x y dx} {
-    set cuts {via1 via2 via3 via4 via5}
-    set metals {m1 m2 m3 m4 m5 m6}
-    for {set level $from} {$level < $to} {incr level} {
-        set cut [lindex $cuts [expr {$level - 1}]]
-        set lower [lindex $metals [expr {$level - 1}]]
-        set upper [lindex $metals $level]
-        if {$level == 5} {
-            rect m5 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-            via via5 $x $y 0.62 0.62
-            rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-        } else {
-            via $cut $x $y
-        }
-        if {$level < $to - 1} {
-            set next [expr {$x + $dx}]
-            set width [expr {$level == 4 ? 0.82 : 0.15}]
-            rect $upper [expr {min($x, $next) - $width}] [expr {$y - 0.15}] \
-                [expr {max($x, $next) + $width}] [expr {$y + 0.15}]
-            set x $next
-        }
-    }
-    return $x
-}
-
-proc device {name generator x y args} {
-    box values $x $y $x $y
-    magic::gencell $generator $name {*}$args doports 0
-}
-
-proc tag {net layer x y} {
-    box values $x $y $x $y
-    label $net c $layer
-}
-
-# Tap ring of contact strips, given its inner edges.
-proc ring {type x1 y1 x2 y2} {
-    rect $type [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] $y1
-    rect $type [expr {$x1 - 0.3}] $y2 [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
-    rect $type [expr {$x1 - 0.3}] $y1 $x1 $y2
-    rect $type $x2 $y1 [expr {$x2 + 0.3}] $y2
-}
 
 # Gate contacts below (side -1) or above (side 1) a group of fingers: a poly bar joins
 # the fingers, and an M1 stub runs from its contact to an M2 track with a via at the end.

@@ -45,13 +45,26 @@ def read_run(folder, bench, corner):
     return figures
 
 
-# LOCKED ROWS
+# ROWS
+# A row given for named corners only (power at tt, leakage at tt) is not judged at a crossing.
 def read_rows(path):
     with open(path, "rb") as handle:
         limits = tomllib.load(handle)
-    rows = [row for row in limits.get("spec", []) if not row.get("stretch")]
+    rows = [row for row in limits.get("spec", []) if not row.get("stretch") and "corners" not in row]
     if not rows:
         raise CrossingError(f"no binding rows in {path}")
+    return rows
+
+
+def project_rows(folder):
+    """The binding rows of every configuration in signoff/ other than the locked files."""
+    rows = []
+    for name in sorted(os.listdir(folder)):
+        if name.endswith(".toml") and not name.endswith(".limits.toml"):
+            try:
+                rows += read_rows(os.path.join(folder, name))
+            except CrossingError:
+                continue
     return rows
 
 
@@ -95,7 +108,7 @@ def main(argv):
         config = tomllib.load(handle)
     corners = [corner["name"] for corner in config["corner"]]
     benches = [bench["name"] for bench in config["bench"]]
-    rows = read_rows(os.path.join(ROOT, LIMITS))
+    rows = read_rows(os.path.join(ROOT, LIMITS)) + project_rows(os.path.join(ROOT, "signoff"))
     jobs = [(bench, corner) for corner in corners for bench in benches]
     # --read takes the figures of the last runs in build/crossings without simulating again.
     rerun = "--read" not in argv
@@ -104,8 +117,8 @@ def main(argv):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {job: pool.submit(simulate, *job, rerun) for job in jobs}
-    lines = ["# Written by scripts/crossings.py (make crossings). Block benches at the crossings, schematic, through `signoff sim scripts/crossings.toml BENCH --corner CORNER`.",
-             "# Rows are the binding rows of the specification that each bench carries; every other figure is recorded as printed."]
+    lines = ["# Written by scripts/crossings.py (make crossings). Block benches at the crossings, drawn blocks extracted, through `signoff sim scripts/crossings.toml BENCH --corner CORNER`.",
+             "# Rows are the binding rows of the specification and the project's own rows that each bench carries, except rows given for named corners; every other figure is recorded as printed."]
     failures = 0
     for bench, corner in jobs:
         try:

@@ -103,7 +103,7 @@ def lo_power(record, output):
         raise SystemExit(f"datasheet_plots: too few LO levels in {record}")
     points.sort()
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    axis.plot([p[0] for p in points], [p[1] for p in points], "bo-", label="extracted core, conv bench")
+    axis.plot([p[0] for p in points], [p[1] for p in points], "bo-", label="extracted blocks, conv bench")
     axis.axhline(4.0, color="gray", linestyle="--", label="specification, at least 4 dB")
     style(axis, "LO power (dBm)", "conversion gain (dB)")
     axis.legend(fontsize=7)

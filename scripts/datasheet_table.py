@@ -9,12 +9,18 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # SOURCE OF EACH BENCH'S FIGURES
 SOURCES = {
-    "model": "model, parameters from blocks with the extracted core",
+    "model": "model, parameters from the extracted blocks",
     "ctrl_tb": "RTL and model in Icarus",
     "ctrl_flow": "routed netlist, OpenROAD",
     "core": "extracted core alone",
+    "input_rf": "extracted block alone",
+    "input_lo": "extracted block alone",
+    "blk_trim": "extracted block alone",
+    "blk_ifbuf": "extracted block alone",
+    "blk_bias_drop": "extracted block alone",
+    "blk_testsw": "extracted block alone",
 }
-EXTRACTED = "extracted core, other blocks schematic"
+EXTRACTED = "extracted blocks, schematic top with wire loads"
 
 
 def limits(paths):

@@ -89,3 +89,21 @@ def test_locked_rows_are_read():
     rows = crossings.read_rows(os.path.join(crossings.ROOT, crossings.LIMITS))
     assert "conversion_gain" in [row["name"] for row in rows]
     assert "noise_figure" not in [row["name"] for row in rows]
+
+
+def test_rows_for_named_corners_are_not_judged_at_a_crossing():
+    rows = crossings.read_rows(os.path.join(crossings.ROOT, crossings.LIMITS))
+    names = [row["name"] for row in rows]
+    assert "power" not in names and "lo2_leakage" not in names
+    assert "supply_rejection" not in names and "input_p1db" in names
+
+
+def test_project_rows_come_from_every_configuration(tmp_path):
+    (tmp_path / "block.toml").write_text('[[spec]]\nname = "shift"\nfigure = "blk.shift_v"\nmin = 0.11\n'
+                                         '[[spec]]\nname = "typical"\nfigure = "blk.power_mw"\nmax = 1\ncorners = ["tt"]\n')
+    (tmp_path / "block.limits.toml").write_text('[[spec]]\nname = "locked"\nfigure = "blk.x"\nmin = 0\n')
+    (tmp_path / "empty.toml").write_text('kind = "analog"\n')
+    assert [row["name"] for row in crossings.project_rows(str(tmp_path))] == ["shift"]
+    (tmp_path / "broken.toml").write_text("[[spec]\n")
+    with pytest.raises(Exception):
+        crossings.project_rows(str(tmp_path))

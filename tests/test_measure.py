@@ -231,3 +231,47 @@ def test_read_noise_needs_a_summary(tmp_path):
     empty.write_text("frequency = 5e6\n")
     with pytest.raises(measure.MeasureError):
         measure.read_noise(str(empty))
+
+
+def write_startup_records(path, taus):
+    times = [k * 1e-8 for k in range(801)]
+
+    def write(name, values):
+        with open(path / name, "w") as handle:
+            for time, value in zip(times, values):
+                handle.write(f"{time:.9e} {value:.9e}\n")
+
+    def step(tau_us):
+        return [0.5 * (1.0 - math.exp(-max(time * 1e6 - 1.0, 0.0) / tau_us)) + 0.1 for time in times]
+
+    (path / "run.log").write_text("t_vdd90_us = 1.0\n")
+    with open(path / "startup.txt", "w") as handle:
+        for time, value in zip(times, step(0.2)):
+            handle.write(f"{time:.9e} {value:.9e} {value:.9e}\n")
+    for node in measure.WATCHED_NODES:
+        write(f"node_{node}.txt", step(taus.get(node, 0.2)))
+
+
+def output_figures(path, capsys):
+    measure.post_startup(str(path))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_post_startup_output_settles_in_a_5_mv_band(tmp_path, capsys):
+    write_startup_records(tmp_path, {"buffer_gates": 0.6})
+    figures = output_figures(tmp_path, capsys)
+    assert float(figures["settle_output_us"]) == pytest.approx(0.6 * math.log(100), abs=0.02)
+
+
+def test_post_startup_output_takes_the_slower_node_in_either_order(tmp_path, capsys):
+    write_startup_records(tmp_path, {"vbuf": 0.3, "buffer_gates": 0.1})
+    assert float(output_figures(tmp_path, capsys)["settle_output_us"]) == pytest.approx(0.3 * math.log(100), abs=0.02)
+    write_startup_records(tmp_path, {"vbuf": 0.1, "buffer_gates": 0.3})
+    assert float(output_figures(tmp_path, capsys)["settle_output_us"]) == pytest.approx(0.3 * math.log(100), abs=0.02)
+
+
+def test_post_startup_unsettled_output_is_not_measured(tmp_path, capsys):
+    write_startup_records(tmp_path, {"buffer_gates": 3.0})
+    with pytest.raises(measure.UnsettledError):
+        measure.post_startup(str(tmp_path))
+    assert "settle_output_us" not in capsys.readouterr().out

@@ -1,4 +1,4 @@
-* SUPPLY WITH OPTIONAL 2 MHZ RIPPLE, AND REFERENCE CURRENT
-.param vripple=0
-VDD vdd 0 dc {vdd} sin({vdd} {vripple} 2e6)
+* SUPPLY WITH OPTIONAL RIPPLE, 2 MHZ UNLESS SET, AND REFERENCE CURRENT
+.param vripple=0 fripple=2e6
+VDD vdd 0 dc {vdd} sin({vdd} {vripple} {fripple})
 IREF vdd ibias 10u

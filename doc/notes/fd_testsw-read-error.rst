@@ -38,3 +38,11 @@ Behind a large filter capacitor the real part seen by the LO gate at 905 MHz is 
 With rppd 8.7% high at slow_cold, 20 kohm would read about 1.05 mV there.
 We kept the 1 mV read error at every corner, so the LO gates see 17.0 kohm at tt (15.5 kohm at fast_hot) instead of the 20 kohm target.
 Against a gate matched to a few hundred ohms this costs well under 0.1 dB.
+
+Drawn block
+-----------
+
+On the drawn fd_testsw the RF and IF tap inputs carry 14.2 to 14.9 fF (``load_c_ff`` of blk_testsw over the corners, 8.0 fF on the schematic), because about 7.8 fF of wiring sits on each input node: 2.8 fF to the middle node, 2.7 fF to VSS and 1.1 fF to the bus.
+The real part of the load they present at 905 MHz then falls from above 74 kohm to roughly 30 to 35 kohm, an estimate from those capacitances and not a run.
+That is still over 100 times the gate termination, and no row covers it.
+The read error is unchanged: 0.82 / 0.91 / 0.89 mV (tt / slow_cold / fast_hot) against the project's 1 mV row on the drawn block (`signoff run signoff/fd_testsw.toml`).

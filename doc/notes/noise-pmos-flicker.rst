@@ -32,3 +32,18 @@ The RF NMOS pair was made w=60u l=0.26u, four times the gate area at the same W/
 At tt on the schematic (`signoff sim ... --schematic`, noise, conv and leak) the estimate fell to 16.7 dB, still above 14 dB.
 The gain rose to 13.7 dB, and the nominal 2f_LO leakage rose to -46.8 dBm because of the larger gate capacitance on COM.
 Because the row stays missed and the change would cost leakage margin and a new layout, the drawn core keeps w=30u l=0.13u.
+
+Fourth attempt, not adopted
+---------------------------
+
+The fourth attempt combined three changes in a copy of the schematic: the RF NMOS pair at w=60u l=0.26u (four times its gate area), the RF PMOS pair at w=96u l=1u (twice its length at the same W/L), and the PMOS self-bias resistors at w=2u, half their resistance and so half their noise voltage.
+It was run on the schematic, with the IF buffer at its earlier 0.2 mA sinks and 0.1 Mohm gate resistors (`signoff sim ... --schematic`, noise, conv, p1db and cmloop at tt, leak on 12 samples at tt).
+
+- The estimate at tt fell to 16.6 dB, still above the 14 dB stretch row.
+- The worst 2f_LO leakage of 12 samples rose to -44.7 dBm, over the -45 dBm that we hold the leakage to.
+- The larger RF pair draws more stack current, so power rose to 1.50 mW at tt, over the 1.45 mW budget.
+- The least PMOS source-drain voltage at -14 dBm fell to 0.139 V at tt, closer to its 0.12 V row than the adopted design.
+
+Because the stretch row stays missed and the change breaks the leakage and power budgets, the design keeps the RF NMOS pair at w=30u l=0.13u and the PMOS pair at w=48u l=0.5u.
+The estimate of the adopted design, with every on-chip block drawn and extracted, is 19.1 dB at tt (noise bench through `signoff sim`).
+The same copy gave 39.8 dB of supply rejection for the worst of 12 samples at slow_cold on the schematic, against 38.2 dB for the adopted schematic.

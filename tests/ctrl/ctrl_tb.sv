@@ -13,7 +13,7 @@ module ctrl_tb;
   localparam logic [1:0] MEASURE  = 2'b11;
 
   localparam real LO_FORCE_OFFSET = 0.1;    // V, LOP below the sensed bias for the rppd reading
-  localparam real LO_AMPLITUDE    = 0.473;  // V, LO peak at the gates
+  localparam real LO_AMPLITUDE    = 0.437;  // V, LO peak at the gates
   localparam real RF_STEP         = 0.01;   // V on each RF pin, opposite signs
   localparam real R_TOLERANCE     = 0.005;
   localparam real GAIN_TOLERANCE  = 0.001;

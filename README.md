@@ -9,97 +9,122 @@ A DC test mode lets a production tester with DC instruments predict the conversi
 ## Block diagram
 
 ```
- RFP/RFN --fd_match--+-- RFGP/RFGN --+=[ RF NMOS pair ]=+-- IFMP/IFMN --fd_ifbuf-- IFP/IFN
-                     fd_input        +=[ Ccp -- RF PMOS pair (self-biased from TAP) ]
+ RFP/RFN --fd_match--+-- RFGP/RFGN --+=[ RF NMOS pair ]=+-- IFMP/IFMN --[fd_ifbuf]-- IFP/IFN
+                [fd_input_rf]        +=[ Ccp -- RF PMOS pair (self-biased from TAP) ]
  LOP/LON --fd_match--+-- LOGP/LOGN ----=[ LO NMOS pair (drains at COM) ]
-                     fd_input
- IBIAS -- fd_bias -- VBLO VBRN VBUF VSINK VTR      XCM -- fd_trim -- TAP
- TEST_EN and test controls -- fd_testsw -- ATBP/ATBN, BIAS_OFF
+                [fd_input_lo]
+ IBIAS -- [fd_bias] -- VBLO VBRN VBUF VSINK VTR      XCM -- [fd_trim] -- TAP
+ TEST_EN and test controls -- [fd_testsw] -- ATBP/ATBN, BIAS_OFF
 
- [ ] fd_core, drawn in layout/fd_core.tcl and extracted; every other block is schematic
+ [ ] drawn by its own script in layout/ and extracted: fd_core (the stack) and every block in brackets
+     fd_match (the lumped inductor and its shunt MIM) and the top stay schematic
 ```
 
-| block | file | contents |
-|---|---|---|
-| fd_match | cells/fd_match.spice | one L-match leg, series inductor with its Q 8 loss, MIM shunt |
-| fd_input | cells/fd_input.spice | rppd gate bias behind a BIAS_OFF switch, rppd and MIM termination |
-| fd_core | cells/fd_core.spice, layout/fd_core.tcl | LO pair, RF NMOS and PMOS pairs, self-bias, rppd loads, IF node capacitors, drawn in common centroid |
-| fd_trim | cells/fd_trim.spice | shift resistor and 10 uA bleed legs switched by TRIM0 and TRIM1 |
-| fd_ifbuf | cells/fd_ifbuf.spice | AC-coupled NMOS source followers |
-| fd_bias | cells/fd_bias.spice | threshold-referred VBLO, replica VBRN, buffer and trim references |
-| fd_testsw | cells/fd_testsw.spice | TEST_EN gating and T-switch taps onto the test bus |
-| field_doubler | cells/field_doubler.spice | the top, with estimated wire loads |
+| block | file | layout | contents |
+|---|---|---|---|
+| fd_match | cells/fd_match.spice | lumped | one L-match leg, series inductor with its Q 8 loss, MIM shunt |
+| fd_input_rf | cells/fd_input_rf.spice | layout/fd_input_rf.tcl | RF gate bias behind a BIAS_OFF switch, rppd and MIM termination |
+| fd_input_lo | cells/fd_input_lo.spice | layout/fd_input_lo.tcl | the same for the LO gates, with their own resistor lengths |
+| fd_core | cells/fd_core.spice | layout/fd_core.tcl | LO pair, RF NMOS and PMOS pairs, self-bias, rppd loads, IF node capacitors |
+| fd_trim | cells/fd_trim.spice | layout/fd_trim.tcl | shift resistor and 10 uA bleed legs switched by TRIM0 and TRIM1 |
+| fd_ifbuf | cells/fd_ifbuf.spice | layout/fd_ifbuf.tcl | AC-coupled NMOS source followers |
+| fd_bias | cells/fd_bias.spice | layout/fd_bias.tcl | threshold-referred VBLO, replica VBRN, buffer and trim references |
+| fd_testsw | cells/fd_testsw.spice | layout/fd_testsw.tcl | TEST_EN gating and T-switch taps onto the test bus |
+| field_doubler | cells/field_doubler.spice | schematic | the top, with estimated wire loads between the blocks |
 
 ## Results
 
-All figures are from one `make test` in a clean clone with the cells, layout script and benches of commit d033498 (the CI run below), with fd_core drawn and extracted (capacitance only) and every other block as its schematic with estimated wire loads.
-The benches of signoff/field_doubler.toml simulate the extracted core with its parallel fingers merged (build/layout/fd_core_merged.spice), which keeps every capacitor of Magic's extraction.
+All figures below come from one run of `env HOME= CI=true bash .ci/run` in a clean clone of commit 7bbe871, the last commit that changes a circuit, layout script or bench.
+Every on-chip block was drawn, checked and extracted (capacitance only) in that run, and the benches of signoff/field_doubler.toml simulate each block's extraction with its parallel fingers merged (build/layout/BLOCK_merged.spice), inside the schematic top with its estimated wire loads and the lumped matches.
 Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
 Mismatch rows take the worst of 12 fixed-seed samples.
+signoff words its rows as met "on the schematic", because the top and the matches are schematic; each drawn block is the merged extraction that it checked against the block's schematic in the same run.
 
 | figure | bench | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| conversion gain, RF available voltage to IF at the load (dB) | conv | at least 4 | 12.3 | 14.5 | 10.0 |
-| IF tone frequency (MHz) | conv | 4.9 to 5.1 | 4.998 | 4.999 | 4.995 |
-| power with 0 dBm LO, IBIAS included (mW) | conv | at most 2.6 | 1.62 | 1.41 | 1.83 |
-| stack current with the LO on (mA) | conv | none | 0.509 | 0.517 | 0.506 |
-| input 1 dB compression (dBm) | p1db | at least -18 | -14.7 | -15.9 | -14.4 |
-| largest gate voltage across a core device (V) | p1db | at most 1.2 | 0.81 | 0.90 | 0.73 |
-| least PMOS source-drain voltage at -14 dBm (V), project row | p1db | at least 0.12 | 0.163 | 0.157 | 0.159 |
-| supply rejection, worst of 12 samples (dB) | psrr | at least 30 | 37.7 | 32.5 | 38.5 |
-| 2f_LO power into the RF source, worst of 12 samples (dBm) | leak | at most -35 | -49.6 | | |
-| CM loop phase margin, least of LO rest and crest (deg) | cmloop | at least 45 | 78.1 | 77.4 | 91.0 |
-| start-up settling after VDD at 90% (us) | startup | at most 5 | 1.59 | 2.37 | 0.99 |
-| DC test prediction error, controller in d_cosim (dB) | prodtest | at most 1.5 | 0.035 | 0.578 | 0.357 |
-| DSB noise figure, estimate from .noise (dB) | noise | stretch, at most 14 | 18.6 | 17.6 | 19.8 |
-| drawn core alone, IF tone frequency (MHz), fd_core.toml | core | 4.9 to 5.1 | 4.989 | 4.995 | 4.985 |
+| conversion gain, RF available voltage to IF at the load (dB) | conv | at least 4 | 11.3 | 13.6 | 8.9 |
+| IF tone frequency (MHz) | conv | 4.9 to 5.1 | 4.997 | 4.999 | 4.995 |
+| power with 0 dBm LO, IBIAS included (mW) | conv | at most 2.6 | 1.43 | | |
+| input 1 dB compression (dBm) | p1db | at least -18 | -14.0 | -15.2 | -14.0 |
+| largest gate voltage across a core device (V) | p1db | at most 1.2 | 0.79 | 0.87 | 0.71 |
+| supply rejection at 2 MHz, worst of 12 samples (dB) | psrr | at least 30 | 38.3 | 32.9 | 40.3 |
+| 2f_LO power into the RF source, worst of 12 samples (dBm) | leak | at most -35 | -51.7 | | |
+| CM loop phase margin, least of LO rest and crest (deg) | cmloop | at least 45 | 78.6 | 77.7 | 90.7 |
+| start-up settling after VDD at 90% (us) | startup | at most 5 | 1.54 | 2.24 | 1.01 |
+| DC test prediction error, controller in d_cosim (dB) | prodtest | at most 1.5 | 0.17 | 0.63 | 0.25 |
+| DSB noise figure, estimate from .noise (dB) | noise | stretch, at most 14 | 19.1 | 18.1 | 20.4 |
+| drawn core alone, IF tone frequency (MHz), fd_core.toml | core | 4.9 to 5.1 | 4.982 | 4.990 | 4.984 |
 
-The noise figure is an estimate from time-invariant .noise runs at six LO states, not a periodic noise analysis, and it misses its stretch row.
-The figures of the model and the controller are from the same CI run of commit d033498.
+The project's own rows, with limits from the plan's budgets written before each part was run:
+
+| figure | bench | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| least PMOS source-drain voltage at -14 dBm (V) | p1db | at least 0.12 | 0.161 | 0.154 | 0.156 |
+| conversion gain with the LO at -3 dBm (dB) | lo_range | at least 4 | 8.1 | 10.3 | 6.2 |
+| conversion gain with the LO at +3 dBm (dB) | lo_range | at least 4 | 12.5 | 14.3 | 10.2 |
+| largest gate voltage with the LO at +3 dBm (V) | lo_range | at most 1.2 | 0.97 | 1.05 | 0.88 |
+| IF output operating point settled within 5 mV (us) | startup | at most 5 | 2.26 | 3.54 | 0.93 |
+| power at tt (mW) | conv | at most 1.45 | 1.43 | | |
+| supply rejection at 2 MHz against the 36 dB budget (dB) | psrr | at least 36 | 38.3 | **32.9, missed** | 40.3 |
+| RF termination at 905 MHz (ohm), fd_input_rf.toml | input_rf | 245 to 350 | 297 | 323 | 271 |
+| LO termination at 450 MHz (ohm), fd_input_lo.toml | input_lo | 210 to 265 | 237 | 257 | 217 |
+| trim shift at code 01 (V), fd_trim.toml | blk_trim | 0.11 to 0.2 | 0.151 | 0.159 | 0.142 |
+| IF buffer gain into 2 kohm and 2 pF (dB), fd_ifbuf.toml | blk_ifbuf | at least -3.5 | -3.08 | -2.83 | -3.37 |
+| LO drop below the threshold replica (V), fd_bias.toml | blk_bias_drop | 0.12 to 0.22 | 0.166 | 0.180 | 0.152 |
+| worst test tap read error (mV), fd_testsw.toml | blk_testsw | at most 1 | 0.82 | 0.91 | 0.89 |
+
+The block rows are each from the block's own bench on its extraction alone.
+The supply rejection budget misses at slow_cold, so field_doubler.toml ends in SIGNOFF OPEN with that row in signoff/pending, and every block configuration ends in SIGNOFF PASS.
+The threshold and length mismatch of the RF NMOS pair sets it, and three attempts to reach 36 dB each broke another row (doc/notes/supply-rejection-budget.rst).
+The specification's own 30 dB row holds at every corner.
 
 | figure | bench | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| model against transistor conversion gain (dB) | model | at most 1 | 0.18 | 0.03 | 0.13 | model, parameters from blocks with the extracted core |
-| two-tone input intercept of the model (dBm) | model | stretch, at least -6 | -2.5 | -3.5 | 0.3 | model |
+| model against transistor conversion gain (dB) | model | at most 1 | 0.20 | 0.08 | 0.10 | model, parameters from the extracted blocks |
+| two-tone input intercept of the model (dBm) | model | stretch, at least -6 | -2.8 | -4.0 | 0.0 | model |
 | controller testbench failures | ctrl_tb | 0 | 0 | | | RTL and model in Icarus |
 | controller outputs unknown after reset | ctrl_tb | 0 | 0 | | | RTL in Icarus |
 | worst setup and hold slack at slow and fast, 5% derate (ns) | ctrl_flow | at least 0 | 13.15 and 0.12 | | | routed netlist, OpenROAD |
 | detailed-route violations | ctrl_flow | 0 | 0 | | | routed netlist, OpenROAD |
 
-The transistor two-tone intercept at tt is -2.4 dBm (runs/two_tone_tt.txt, extracted core).
 The datasheet is doc/datasheet.md.
-signoff prints its rows as met "on the schematic" because every block but fd_core is schematic; fd_core is the merged extracted netlist, which netgen matched to cells/fd_core.spice in the same run.
-The whole CI run of commit d033498 took 30 minutes 41 s on 8 cores (`env HOME= CI=true bash .ci/run` in a clean clone), against the 30 minutes that CI aims at: the spec check of field_doubler.toml took 1552 s and its faults 184 s.
-The run of commit 5e42f11 before it took 38 minutes. Since then psrr runs at reltol 1e-3 and startup at 3e-4, in place of 1e-4; every supply rejection sample under 50 dB moved by at most 0.08 dB (one at 59.8 dB by 0.49 dB), and every other figure of the two runs is the same (doc/notes/ci-time-tolerance.rst).
-One conv run at tt took 75 s on the schematic core, 133 s on Magic's extraction and 93 s on the merged netlist (runs/extracted_timing.txt).
-Supply rejection fell from 36.6 dB to 32.5 dB at slow_cold between the last schematic run and this one, and is the row with the least margin. The change brought both the larger bias generator and the extracted core, and their shares have not been separated yet.
+The whole run of commit 7bbe871 took 23 minutes 28 s on 8 cores: the seven block configurations about 5 minutes together, the spec check of field_doubler.toml 1078 s and its faults 131 s.
+A second clean-clone run, of commit adeb978, gave the same value for every row and took 21 minutes 1 s, of which the spec check 927 s.
+The CI run of commit d033498, with fd_core alone drawn, had taken 30 minutes 41 s, of which the spec check 1552 s.
+The merged netlists of the new blocks hold 6 to 63 devices each, and we did not time a bench on Magic's finger-by-finger extraction of them.
 
-The recorded one-off runs are in runs/. The first four were made on the first cut, before the LO pair went to 8 fingers and the bias generator was scaled for start-up:
-- threshold against length at ss and -40 C;
-- the trim-code sweep at tt with both code ends at slow_cold and fast_hot, and the bleed of each code at slow_cold and at fast_hot with 1.08 V;
-- the LO level sweep of plus and minus 0.5 dB for the production-test formula;
-- the block benches at the crossings of the specification's ranges (`make crossings`, schematic), where every row holds;
-- the production-test prediction error on 12 mismatch samples at tt (`make prodtest_mismatch`, schematic), 0.40 dB at worst, cases on which the fixed constant k_db was not set;
-- the run time of one bench on the schematic, on Magic's extraction and on the merged-finger extraction.
+### Recorded runs
+
+The one-off runs are in runs/, each with the make target that writes it:
+
+- supply rejection with the landed bias generator on the schematic core and on the extracted core at slow_cold (`make psrr_shares`, made on the circuit of commit ef56f21, before the other blocks were drawn);
+- supply rejection at 1, 2 and 4 MHz on 12 samples at every corner, drawn blocks extracted (`make psrr_frequencies`): 34.2, 32.9 and 33.1 dB at slow_cold, 35.8 dB at 4 MHz at fast_hot, and at least 36 dB elsewhere;
+- supply rejection with one imbalance at a time on the schematic at slow_cold (`make psrr_sensitivity`);
+- the block benches at the crossings of the specification's ranges (`make crossings`, drawn blocks extracted), where every row of the specification holds and two of the blocks' own rows miss, listed in signoff/pending (doc/notes/crossings-drawn-blocks.rst);
+- p1db, two tones, the LO level from -6 to +6 dBm and the model bench at tt for the datasheet's curves.
+
+Some runs were made on earlier states of the design and say so in their first line: the threshold against length, the trim sweep and bleed, the LO level sweep of the production-test formula, the production-test error on 12 mismatch samples, the model with the planted LO bias fault, and the run time of one bench on the schematic, on Magic's extraction and on the merged netlist of fd_core.
 
 ## Layout
 
-![fd_core layout](doc/fd_core_layout.png)
+![Every drawn block](doc/drawn_blocks.png)
 
-fd_core is drawn by layout/fd_core.tcl from the kit's Magic device generators, in 184.6 um by 75 um (fd_core.area_um2 = 13845 from `signoff run signoff/fd_core.toml`).
-The transistors sit in one strip on the axis of symmetry, and the MIM capacitors stand in mirrored pairs on either side.
+Every on-chip block is drawn by its own Magic Tcl script in layout/ from the kit's device generators (layout/draw.tcl holds the drawing procedures they share), checked by `signoff run signoff/BLOCK.toml` (the kit's DRC deck and LVS), extracted with capacitance only, and measured by layout/check_rules.py for LU.b and the wide-metal spacing rules.
+In the run of commit 7bbe871 every block showed no DRC error and an LVS match, and check_rules.py found no violation, with the farthest N+ at most 6.9 um from a substrate tie.
 
-| pair | pattern |
-|---|---|
-| LO pair, 8 fingers of 1.75 um each | D ABBA ABBA D, in its own p-tap ring |
-| RF NMOS pair, 12 fingers of 2.5 um each | D ABBA ABBA ABBA D, in its own p-tap ring |
-| RF PMOS pair, 12 fingers of 4 um each | D ABBA ABBA ABBA D, in one n-well with its own n-tap ring |
-| loads and self-bias resistors | two series segments each, D ABBA D |
-| IF, feed-forward and coupling MIMs | mirrored pairs, top plate first as written in cells/fd_core.spice |
+| block | size | area (um2) | matching |
+|---|---|---|---|
+| fd_core | 184.6 um by 75.0 um | 13845 | LO pair D ABBA ABBA D and RF NMOS pair D ABBA ABBA ABBA D in their own p-tap rings, RF PMOS pair D ABBA ABBA ABBA D in one n-well, resistors D ABBA D, MIMs in mirrored pairs, COM one Metal4 strap on the axis |
+| fd_bias | 146.4 um by 99.1 um | 14502 | the five PMOS mirror devices as one common-centroid array of 148 unit fingers in one n-well, each replica beside its resistors, resistor groups with dummies |
+| fd_input_rf | 132.4 um by 61.2 um | 8103 | bias resistors interleaved between dummies, terminations and MIMs mirrored, the BIAS_OFF gate on the axis |
+| fd_input_lo | 132.4 um by 61.2 um | 8103 | as fd_input_rf, with its own lengths |
+| fd_ifbuf | 121.8 um by 37.7 um | 4597 | followers D A BB AA BB AA BB AA BB AA BB A D, sinks D ABBA ABBA ABBA ABBA ABBA ABBA D, MIMs and rhigh mirrored |
+| fd_testsw | 76.1 um by 40.1 um | 3053 | P and N taps of each pair mirrored about the axis, the gating logic in the middle |
+| fd_trim | 19.2 um by 51.2 um | 980 | legs D B0 T1A T0 T1B B1 D in one row, all in the same orientation, the shift resistor at the end |
+| all drawn blocks | | 53183 | sum of the blocks, before placement |
 
-COM is one Metal4 strap on the axis between the two NMOS pairs.
-Every port and the probed inner nets COM, PGP and PGN are labelled on metal in the top cell.
-In the CI run, `signoff run signoff/fd_core.toml` shows no DRC error in the kit's deck and an LVS match, and `make rules` (layout/check_rules.py, which measures LU.b and the wide-metal spacing rules on the GDS) finds the farthest N+ 2.73 um from a substrate tie and no wide-metal spacing violated.
+Every port, and every inner net that a bench probes, is labelled on metal in each block's top cell, and every MIM is written top plate first in its schematic exactly as drawn.
+Two faults are planted in layout scripts: one LO finger group of fd_core on LOGN, and the TRIM0 leg of fd_trim on the TRIM1 track, both caught by LVS.
 The kit's deck was seen to miss two wide-to-wide spacing cases, which is listed in signoff/pending.
 
 ## Running it
@@ -113,14 +138,16 @@ On a fresh machine `make test` installs pytest when it is missing, and .ci/run i
 | command | what it does |
 |---|---|
 | `make conv` | conversion gain, IF frequency and power at tt (the main job) |
-| `make layout` | draws fd_core into build/layout/fd_core.gds |
-| `make extracted` | the layout, Magic's extraction through `signoff extract`, and the merged-finger netlist |
-| `make test` | the layout and its extraction, the unit tests, the own rule script on fd_core, `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make layout` | draws every block of layout/fd_*.tcl into build/layout/BLOCK.gds |
+| `make extracted` | the layouts, Magic's extraction of each through `signoff extract`, and the merged-finger netlists |
+| `make test` | the layouts and their extraction, the unit tests, the own rule script on every drawn block, `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make signoff-BLOCK` | one drawn block alone: DRC, LVS, extraction and its own row at every corner |
 | `make core` | the drawn core alone at one corner |
-| `make crossings` | the block benches at the crossings, recorded in runs/crossings.txt |
+| `make crossings` | the block benches at the crossings, drawn blocks extracted, recorded in runs/crossings.txt |
+| `make psrr_frequencies`, `make psrr_shares`, `make psrr_sensitivity` | the recorded supply rejection runs |
 | `make BENCH CORNER=slow_cold` | one bench at one corner |
 | `make model`, `make ctrl_tb`, `make ctrl_flow` | the model bench, the controller's testbench and its OpenROAD flow |
-| `make plots` | the datasheet's curves from the recorded runs (installs matplotlib when missing) |
+| `make plots` | the datasheet's curves from the recorded runs and the layout pictures (installs matplotlib when missing) |
 | `make runs` | the recorded one-off runs in runs/ |
 
 Open items, unmet rows and parts not built yet are listed in signoff/pending, which `make test` prints whole.

@@ -16,16 +16,15 @@ A small SystemVerilog controller steps through the test states, and a timed real
 ## Block diagram
 
 ```
- RFP/RFN --fd_match--+-- RFGP/RFGN --+=[ RF NMOS pair ]=+-- IFMP/IFMN --fd_ifbuf-- IFP/IFN
-                     fd_input        +=[ Ccp -- RF PMOS pair (self-biased from TAP) ]
+ RFP/RFN --fd_match--+-- RFGP/RFGN --+=[ RF NMOS pair ]=+-- IFMP/IFMN --[fd_ifbuf]-- IFP/IFN
+                [fd_input_rf]        +=[ Ccp -- RF PMOS pair (self-biased from TAP) ]
  LOP/LON --fd_match--+-- LOGP/LOGN ----=[ LO NMOS pair (drains at COM) ]
-                     fd_input
- IBIAS -- fd_bias -- VBLO VBRN VBUF VSINK VTR      XCM -- fd_trim -- TAP
- TEST_EN -- fd_testsw -- ATBP/ATBN, BIAS_OFF  <-- SNS_LO SNS_RF BIAS_OFF_IN RD_IF <-- fd_test_ctrl <-- SEN SDI, test clock
+                [fd_input_lo]
+ IBIAS -- [fd_bias] -- VBLO VBRN VBUF VSINK VTR      XCM -- [fd_trim] -- TAP
+ TEST_EN -- [fd_testsw] -- ATBP/ATBN, BIAS_OFF  <-- SNS_LO SNS_RF BIAS_OFF_IN RD_IF <-- fd_test_ctrl <-- SEN SDI, test clock
 
- [ ] fd_core, drawn and extracted; the other blocks are schematic with estimated wire loads
+ [ ] drawn and extracted: fd_core (the stack in the middle) and every block in brackets; the matches are lumped models
 ```
-
 ## Pins
 
 | pin | direction | description |
@@ -49,7 +48,7 @@ The controller's own pins are the 20 ns test clock, an active-low asynchronous r
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
 | RF | 905 MHz, 50 ohm a leg, AC-coupled |
-| LO | 450 MHz, 0 dBm differential, 50 ohm a leg, AC-coupled |
+| LO | 450 MHz, 0 dBm differential (-3 to +3 dBm), 50 ohm a leg, AC-coupled |
 | IF | 5 MHz into 2 kohm and 2 pF differential |
 | reference | 10 uA into IBIAS |
 | trim | code 01 at every corner, chosen at tt |
@@ -61,61 +60,124 @@ The inductors are lumped models with a Q of 8 and stay outside the drawn core.
 
 Every row of the specification is listed with its worst value at each corner (the worst of 12 fixed-seed mismatch samples where the row has samples), the least and greatest value over all runs, and its source.
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
-Transistor figures come from the extracted core with its parallel fingers merged, inside the schematic of the other blocks.
+Transistor figures come from every on-chip block drawn and extracted with its parallel fingers merged (fd_core, fd_input_rf, fd_input_lo, fd_trim, fd_ifbuf, fd_bias and fd_testsw), inside the schematic top with its estimated wire loads between the blocks and the lumped matches.
+The tables after the first hold each drawn block's own row, from its block bench on the extracted block alone.
 
-The table is written by scripts/datasheet_table.py from the values of the CI run of commit d033498 (`env HOME= CI=true bash .ci/run` on a clean clone), which passed.
+The tables are written by scripts/datasheet_table.py from the values of one run of `env HOME= CI=true bash .ci/run` on a clean clone of commit 7bbe871.
+Its verdicts were SIGNOFF PASS for every block configuration and SIGNOFF OPEN for field_doubler.toml, open only for the project's supply_rejection_budget row, which misses at slow_cold and is listed in signoff/pending.
+The commits after 7bbe871 change documents only.
 
 <!-- figures table, written by scripts/datasheet_table.py -->
 | row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion_gain | conv | at least 4 | 12.34 | 14.5 | 10.03 | 10.03 | 14.5 | dB | extracted core, other blocks schematic |
-| input_p1db | p1db | at least -18 | -14.65 | -15.87 | -14.42 | -15.87 | -14.42 | dBm | extracted core, other blocks schematic |
-| supply_rejection | psrr | at least 30 | 37.67 | 32.52 | 38.47 | 32.52 | 64.34 | dB | extracted core, other blocks schematic |
-| lo2_leakage | leak | at most -35 | -49.61 |  |  | -52.15 | -49.61 | dBm | extracted core, other blocks schematic |
-| power | conv | at most 2.6 | 1.617 |  |  | 1.617 | 1.617 | mW | extracted core, other blocks schematic |
-| port_gate_stress | p1db | at most 1.2 | 0.8142 | 0.8969 | 0.7305 | 0.7305 | 0.8969 | V | extracted core, other blocks schematic |
-| function_tt | conv | at least 4.9, at most 5.1 | 4.998 |  |  | 4.998 | 4.998 | MHz | extracted core, other blocks schematic |
-| function | conv | at least 4.9, at most 5.1 | 4.998 | 4.999 | 4.995 | 4.995 | 4.999 | MHz | extracted core, other blocks schematic |
-| cm_stability | cmloop | at least 45 | 78.13 | 77.4 | 90.99 | 77.4 | 90.99 | deg | extracted core, other blocks schematic |
-| startup | startup | at most 5 | 1.59 | 2.37 | 0.99 | 0.99 | 2.37 | us | extracted core, other blocks schematic |
-| prodtest_accuracy | prodtest | at most 1.5 | 0.03467 | 0.5782 | 0.3569 | 0.03467 | 0.5782 | dB | extracted core, other blocks schematic |
-| model_agreement | model | at most 1 | 0.1774 | 0.03 | 0.128 | 0.03 | 0.1774 | dB | model, parameters from blocks with the extracted core |
-| model_iip3 | model | at least -6 (stretch) | -2.527 | -3.522 | 0.272 | -3.522 | 0.272 | dBm | model, parameters from blocks with the extracted core |
-| noise_figure | noise | at most 14 (stretch) | 18.56 | 17.64 | 19.79 | 17.64 | 19.79 | dB | extracted core, other blocks schematic |
+| conversion_gain | conv | at least 4 | 11.32 | 13.63 | 8.923 | 8.923 | 13.63 | dB | extracted blocks, schematic top with wire loads |
+| input_p1db | p1db | at least -18 | -14 | -15.24 | -14.04 | -15.24 | -14 | dBm | extracted blocks, schematic top with wire loads |
+| supply_rejection | psrr | at least 30 | 38.26 | 32.94 | 40.31 | 32.94 | 69.6 | dB | extracted blocks, schematic top with wire loads |
+| lo2_leakage | leak | at most -35 | -51.69 |  |  | -53.1 | -51.69 | dBm | extracted blocks, schematic top with wire loads |
+| power | conv | at most 2.6 | 1.429 |  |  | 1.429 | 1.429 | mW | extracted blocks, schematic top with wire loads |
+| port_gate_stress | p1db | at most 1.2 | 0.7867 | 0.8684 | 0.7052 | 0.7052 | 0.8684 | V | extracted blocks, schematic top with wire loads |
+| function_tt | conv | at least 4.9, at most 5.1 | 4.997 |  |  | 4.997 | 4.997 | MHz | extracted blocks, schematic top with wire loads |
+| function | conv | at least 4.9, at most 5.1 | 4.997 | 4.999 | 4.995 | 4.995 | 4.999 | MHz | extracted blocks, schematic top with wire loads |
+| cm_stability | cmloop | at least 45 | 78.59 | 77.69 | 90.69 | 77.69 | 90.69 | deg | extracted blocks, schematic top with wire loads |
+| startup | startup | at most 5 | 1.54 | 2.24 | 1.01 | 1.01 | 2.24 | us | extracted blocks, schematic top with wire loads |
+| prodtest_accuracy | prodtest | at most 1.5 | 0.1726 | 0.63 | 0.2528 | 0.1726 | 0.63 | dB | extracted blocks, schematic top with wire loads |
+| model_agreement | model | at most 1 | 0.1982 | 0.0807 | 0.1047 | 0.0807 | 0.1982 | dB | model, parameters from the extracted blocks |
+| model_iip3 | model | at least -6 (stretch) | -2.836 | -4.037 | -0.002 | -4.037 | -0.002 | dBm | model, parameters from the extracted blocks |
+| noise_figure | noise | at most 14 (stretch) | 19.11 | 18.11 | 20.38 | 18.11 | 20.38 | dB | extracted blocks, schematic top with wire loads |
 | ctrl_bench | ctrl_tb | at most 0 | 0 |  |  | 0 | 0 |  | RTL and model in Icarus |
 | ctrl_reset | ctrl_tb | at most 0 | 0 |  |  | 0 | 0 |  | RTL and model in Icarus |
 | ctrl_setup_slack | ctrl_flow | at least 0 | 13.15 |  |  | 13.15 | 13.15 | ns | routed netlist, OpenROAD |
 | ctrl_hold_slack | ctrl_flow | at least 0 | 0.1215 |  |  | 0.1215 | 0.1215 | ns | routed netlist, OpenROAD |
 | ctrl_route | ctrl_flow | at most 0 | 0 |  |  | 0 | 0 |  | routed netlist, OpenROAD |
-| trim_pmos_headroom | p1db | at least 0.12 | 0.1628 | 0.1566 | 0.1585 | 0.1566 | 0.1628 | V | extracted core, other blocks schematic |
+| trim_pmos_headroom | p1db | at least 0.12 | 0.1612 | 0.1544 | 0.1556 | 0.1544 | 0.1612 | V | extracted blocks, schematic top with wire loads |
+| lo_range_gain_low | lo_range | at least 4 | 8.135 | 10.29 | 6.195 | 6.195 | 10.29 | dB | extracted blocks, schematic top with wire loads |
+| lo_range_gain_high | lo_range | at least 4 | 12.53 | 14.35 | 10.23 | 10.23 | 14.35 | dB | extracted blocks, schematic top with wire loads |
+| lo_range_gate_stress | lo_range | at most 1.2 | 0.9671 | 1.053 | 0.8807 | 0.8807 | 1.053 | V | extracted blocks, schematic top with wire loads |
+| startup_output | startup | at most 5 | 2.26 | 3.54 | 0.93 | 0.93 | 3.54 | us | extracted blocks, schematic top with wire loads |
+| power_budget | conv | at most 1.45 | 1.429 |  |  | 1.429 | 1.429 | mW | extracted blocks, schematic top with wire loads |
+| supply_rejection_budget | psrr | at least 36 | 38.26 | 32.94 | 40.31 | 32.94 | 69.6 | dB | extracted blocks, schematic top with wire loads |
 
 | row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
 |---|---|---|---|---|---|---|---|---|---|
-| core_function | core | at least 4.9, at most 5.1 | 4.989 | 4.995 | 4.985 | 4.985 | 4.995 | MHz | extracted core alone |
+| core_function | core | at least 4.9, at most 5.1 | 4.982 | 4.99 | 4.984 | 4.982 | 4.99 | MHz | extracted core alone |
+
+| row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| rf_termination | input_rf | at least 245, at most 350 | 297 | 322.7 | 271.4 | 271.4 | 322.7 | ohm | extracted block alone |
+
+| row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| lo_termination | input_lo | at least 210, at most 265 | 237 | 257.2 | 217.1 | 217.1 | 257.2 | ohm | extracted block alone |
+
+| row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| trim_shift | blk_trim | at least 0.11, at most 0.2 | 0.1508 | 0.1585 | 0.1417 | 0.1417 | 0.1585 | V | extracted block alone |
+
+| row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| ifbuf_gain | blk_ifbuf | at least -3.5 | -3.075 | -2.83 | -3.367 | -3.367 | -2.83 | dB | extracted block alone |
+
+| row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| lo_gate_drop | blk_bias_drop | at least 0.12, at most 0.22 | 0.1661 | 0.1798 | 0.1519 | 0.1519 | 0.1798 | V | extracted block alone |
+
+| row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| tap_read_error | blk_testsw | at most 1 | 0.8237 | 0.9142 | 0.8858 | 0.8237 | 0.9142 | mV | extracted block alone |
 <!-- end of figures table -->
 
 The noise figure is an estimate from time-invariant .noise runs at six LO states, averaged over the LO period, and not a periodic noise analysis, which ngspice does not have.
-It misses its stretch row, and the two attempts to reach it are recorded in doc/notes/noise-pmos-flicker.rst.
+It misses its stretch row, and the four attempts to reach it are recorded in doc/notes/noise-pmos-flicker.rst.
 
-The model bench printed its supply coupling beside the transistor figure: 41.8 dB of rejection on the model at tt (rms mismatch factor) against 37.7 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -47.9 dBm on the model against -49.6 dBm for the worst transistor sample (model bench at tt through `signoff sim`, runs/model_tt.txt; transistor figures from the CI run of commit d033498).
+The model bench printed its supply coupling beside the transistor figure: 43.8 dB of rejection on the model at tt (rms mismatch factor) against 38.3 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -49.6 dBm on the model against -51.7 dBm for the worst transistor sample (both from the run of commit 7bbe871).
 
 ## Deviations from the block budgets
 
 No row of the specification is missed by these, and they are kept here so that a later change does not lean on the budget.
+The LO tap load and the VBLO figures are from earlier runs on the schematic, before the blocks were drawn.
 
 - Each LO gate is loaded at 905 MHz by its test-bus tap, about 17 kohm at tt and 15.5 kohm at fast_hot, against a block budget of 20 kohm. The tap is kept at that value so that the LO gate read error stays under 1 mV (doc/notes/fd_testsw-read-error.rst).
+- The IF buffer's own gain row holds at the three CI corners, but gives -3.56 dB against -3.5 dB at the crossing fast_hot_low_supply (ff, 1.08 V, 85 C), and the LOGP test tap reads 1.05 mV against 1 mV at fast_hot_slow_passives (runs/crossings.txt, doc/notes/crossings-drawn-blocks.rst). Both stand in signoff/pending.
+- The supply rejection meets the specification's 30 dB at every corner but misses the 36 dB budget at slow_cold (32.9 dB at 2 MHz), and at 4 MHz at fast_hot (35.8 dB, runs/psrr_frequencies.txt).
 - VBLO follows the LO replica within about 20 mV over the corners (0.420 V at slow_cold against 0.44 V, 0.280 V at fast_hot against 0.26 V, blk_bias through signoff sim), because the rppd drop moves with the sheet resistance corner.
 
 ## Area and power
 
+| block | size | area | source |
+|---|---|---|---|
+| fd_core | 184.6 um by 75.0 um | 13845 um2 | fd_core.toml |
+| fd_bias | 146.4 um by 99.1 um | 14502 um2 | fd_bias.toml |
+| fd_input_rf | 132.4 um by 61.2 um | 8103 um2 | fd_input_rf.toml |
+| fd_input_lo | 132.4 um by 61.2 um | 8103 um2 | fd_input_lo.toml |
+| fd_ifbuf | 121.8 um by 37.7 um | 4597 um2 | fd_ifbuf.toml |
+| fd_testsw | 76.1 um by 40.1 um | 3053 um2 | fd_testsw.toml |
+| fd_trim | 19.2 um by 51.2 um | 980 um2 | fd_trim.toml |
+| all drawn blocks | | 53183 um2 | sum, before placement and the wires between blocks |
+
+Areas are the signoff figures BLOCK.area_um2 of the run of commit 7bbe871. The lumped matches (four inductors and their shunt MIMs) are not drawn.
+
+![Every drawn block](drawn_blocks.png)
+
 | quantity | value | source |
 |---|---|---|
-| drawn core | 184.6 um by 75 um, 13845 um2 | fd_core.toml, CI run of commit d033498 |
-| power at tt, 0 dBm LO, IBIAS included | 1.62 mW | conv, CI run of commit d033498, extracted core |
-| core stack with the LO on | 0.509 mA | conv, same run |
-| IF followers, bias generators, trim bleed and IBIAS | 0.84 mA | 1.35 mA of supply current less the stack |
+| power at tt, 0 dBm LO, IBIAS included | 1.43 mW | conv, run of commit 7bbe871, extracted blocks |
+| core stack with the LO on | 0.449 mA | conv, same run |
+| IF followers, bias generators, trim bleed and IBIAS | 0.74 mA | 1.19 mA of supply current less the stack |
 
-The design split of the remainder is 0.6 mA for the two followers, about 0.3 mA for the bias generators (scaled for start-up) and 20 uA of trim bleed with code 01 (cell comments, not a separate run).
+Of the remainder the two followers take 0.48 mA by design and the trim bleed about 30 uA with code 01 (the fd_trim bench), which leaves about 0.23 mA for the bias generators, scaled for start-up, and IBIAS (a difference, not a separate run).
+
+## LO range
+
+Every row of the specification and the gate rating hold with the LO from -3 to +3 dBm.
+The lo_range bench gives the conversion gain at both ends and the largest gate voltage of a core device at +3 dBm, at every corner (run of commit 7bbe871, extracted blocks):
+
+| LO | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| conversion gain at -3 dBm (dB) | 8.14 | 10.29 | 6.19 |
+| conversion gain at +3 dBm (dB) | 12.53 | 14.35 | 10.23 |
+| largest gate voltage at +3 dBm (V) | 0.97 | 1.05 | 0.88 |
+
+Below -3 dBm the gain falls faster than 1 dB per dB of LO power (4.0 dB at -6 dBm), and above +3 dBm the LO gates near their 1.2 V rating: at +6 dBm they swing from -0.52 V to about 1.22 V at tt, past it (the LO gate mean and least level of runs/lo_power_tt.txt).
 
 ## Curves
 
@@ -151,12 +213,13 @@ TEST_EN low forces every control low, so the mixer starts in normal operation wi
 The formula is fixed for every part and corner:
 
 - r_ratio = r / 4.91 kohm, the nominal gate bias resistance at tt.
-- The LO peaks are forced at V_bias plus and minus 0.473 V times the square root of r_ratio.
+- The LO peaks are forced at V_bias plus and minus 0.437 V times the square root of r_ratio, the LO amplitude at the gates for 0 dBm at tt.
 - G0, G1 and G2 are the differential IF shifts over the 20 mV RF step with the LO at the bias and at its two peaks.
 - curvature = (G1 + G2) / 2 - G0.
-- predicted gain (dB) = -0.09 + 20 log10(curvature / 4) + 10 log10(r_ratio).
+- predicted gain (dB) = -0.89 + 20 log10(curvature / 4) + 10 log10(r_ratio).
 
-The constant -0.09 dB was set once on the schematic corners and is never refit.
+The constant -0.89 dB is centred on the errors at the three corners and is the same for every part.
+It and the LO amplitude were set again, once, when the gate terminations were corrected for their rppd heads (doc/notes/fd_input-termination-heads.rst), because both carry the match.
 
 ### Controller command
 
