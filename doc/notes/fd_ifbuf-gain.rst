@@ -35,5 +35,5 @@ The layout added 0.11 dB, mostly the coupling MIMs' bottom plates on the followe
 Wider followers gained nothing (-3.46 dB at w=140u and -3.52 dB at w=200u on the schematic), because the body effect sets the loss.
 
 The block now has 0.13 Mohm gate resistors (corner 1.0 MHz at fast_hot), 24 sink fingers (0.24 mA) and the coupling MIMs turned so that their bottom plates sit on the IF nodes.
-It gives -3.08 / -2.83 / -3.37 dB drawn and extracted (`signoff run signoff/fd_ifbuf.toml`, run of commit 7bbe871), against -3.00 / -2.76 / -3.28 dB on the schematic.
+It gives -3.08 / -2.83 / -3.37 dB drawn and extracted (`signoff run signoff/fd_ifbuf.toml`, run of commit 142cb2e), against -3.00 / -2.76 / -3.28 dB on the schematic.
 At the crossing fast_hot_low_supply it still gives -3.56 dB, which stands in signoff/pending (doc/notes/crossings-drawn-blocks.rst).

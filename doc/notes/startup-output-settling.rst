@@ -20,4 +20,4 @@ Fix
 - The startup bench now prints settle_output_us, the time after VDD at 90% until VBUF and the average of the two gates stay within 5 mV of their final values, and the project row startup_output holds it at 5 us. A gate still moving at the end of the record leaves the figure unprinted, so the row fails.
 - 5 mV at the gates moves the buffer's 5 MHz gain by about 0.0015 dB (blk_ifbuf, gain_shift_5mv_db), because the sinks set the follower current, so the band holds the output level.
 
-With every block extracted the output settles in 2.26 / 3.54 / 0.93 us (tt / slow_cold / fast_hot, run of commit 7bbe871), with buffer_gates the last output node.
+With every block extracted the output settles in 2.26 / 3.54 / 0.93 us (tt / slow_cold / fast_hot, run of commit 142cb2e), with buffer_gates the last output node.

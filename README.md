@@ -34,7 +34,7 @@ A DC test mode lets a production tester with DC instruments predict the conversi
 
 ## Results
 
-All figures below come from one run of `env HOME= CI=true bash .ci/run` in a clean clone of commit 7bbe871, the last commit that changes a circuit, layout script or bench.
+All figures below come from one run of `env HOME= CI=true bash .ci/run` in a clean clone of commit 142cb2e, the last commit that changes a circuit, layout script or bench.
 Every on-chip block was drawn, checked and extracted (capacitance only) in that run, and the benches of signoff/field_doubler.toml simulate each block's extraction with its parallel fingers merged (build/layout/BLOCK_merged.spice), inside the schematic top with its estimated wire loads and the lumped matches.
 Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
 Mismatch rows take the worst of 12 fixed-seed samples.
@@ -88,8 +88,8 @@ The specification's own 30 dB row holds at every corner.
 | detailed-route violations | ctrl_flow | 0 | 0 | | | routed netlist, OpenROAD |
 
 The datasheet is doc/datasheet.md.
-The whole run of commit 7bbe871 took 23 minutes 28 s on 8 cores: the seven block configurations about 5 minutes together, the spec check of field_doubler.toml 1078 s and its faults 131 s.
-A second clean-clone run, of commit adeb978, gave the same value for every row and took 21 minutes 1 s, of which the spec check 927 s.
+The whole run of commit 142cb2e took 28 minutes 5 s on 8 cores: the seven block configurations about 5 minutes together, the spec check of field_doubler.toml 1244 s and its faults 191 s.
+Two earlier clean-clone runs of the same sources, before they were committed, gave the same value for every row and took 23 minutes 28 s and 21 minutes 1 s (spec check 1078 s and 927 s).
 The CI run of commit d033498, with fd_core alone drawn, had taken 30 minutes 41 s, of which the spec check 1552 s.
 The merged netlists of the new blocks hold 6 to 63 devices each, and we did not time a bench on Magic's finger-by-finger extraction of them.
 
@@ -110,7 +110,7 @@ Some runs were made on earlier states of the design and say so in their first li
 ![Every drawn block](doc/drawn_blocks.png)
 
 Every on-chip block is drawn by its own Magic Tcl script in layout/ from the kit's device generators (layout/draw.tcl holds the drawing procedures they share), checked by `signoff run signoff/BLOCK.toml` (the kit's DRC deck and LVS), extracted with capacitance only, and measured by layout/check_rules.py for LU.b and the wide-metal spacing rules.
-In the run of commit 7bbe871 every block showed no DRC error and an LVS match, and check_rules.py found no violation, with the farthest N+ at most 6.9 um from a substrate tie.
+In the run of commit 142cb2e every block showed no DRC error and an LVS match, and check_rules.py found no violation, with the farthest N+ at most 6.9 um from a substrate tie.
 
 | block | size | area (um2) | matching |
 |---|---|---|---|

@@ -63,9 +63,9 @@ The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case pass
 Transistor figures come from every on-chip block drawn and extracted with its parallel fingers merged (fd_core, fd_input_rf, fd_input_lo, fd_trim, fd_ifbuf, fd_bias and fd_testsw), inside the schematic top with its estimated wire loads between the blocks and the lumped matches.
 The tables after the first hold each drawn block's own row, from its block bench on the extracted block alone.
 
-The tables are written by scripts/datasheet_table.py from the values of one run of `env HOME= CI=true bash .ci/run` on a clean clone of commit 7bbe871.
+The tables are written by scripts/datasheet_table.py from the values of one run of `env HOME= CI=true bash .ci/run` on a clean clone of commit 142cb2e.
 Its verdicts were SIGNOFF PASS for every block configuration and SIGNOFF OPEN for field_doubler.toml, open only for the project's supply_rejection_budget row, which misses at slow_cold and is listed in signoff/pending.
-The commits after 7bbe871 change documents only.
+The commits after 142cb2e change documents only.
 
 <!-- figures table, written by scripts/datasheet_table.py -->
 | row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
@@ -129,7 +129,7 @@ The commits after 7bbe871 change documents only.
 The noise figure is an estimate from time-invariant .noise runs at six LO states, averaged over the LO period, and not a periodic noise analysis, which ngspice does not have.
 It misses its stretch row, and the four attempts to reach it are recorded in doc/notes/noise-pmos-flicker.rst.
 
-The model bench printed its supply coupling beside the transistor figure: 43.8 dB of rejection on the model at tt (rms mismatch factor) against 38.3 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -49.6 dBm on the model against -51.7 dBm for the worst transistor sample (both from the run of commit 7bbe871).
+The model bench printed its supply coupling beside the transistor figure: 43.8 dB of rejection on the model at tt (rms mismatch factor) against 38.3 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -49.6 dBm on the model against -51.7 dBm for the worst transistor sample (both from the run of commit 142cb2e).
 
 ## Deviations from the block budgets
 
@@ -154,13 +154,13 @@ The LO tap load and the VBLO figures are from earlier runs on the schematic, bef
 | fd_trim | 19.2 um by 51.2 um | 980 um2 | fd_trim.toml |
 | all drawn blocks | | 53183 um2 | sum, before placement and the wires between blocks |
 
-Areas are the signoff figures BLOCK.area_um2 of the run of commit 7bbe871. The lumped matches (four inductors and their shunt MIMs) are not drawn.
+Areas are the signoff figures BLOCK.area_um2 of the run of commit 142cb2e. The lumped matches (four inductors and their shunt MIMs) are not drawn.
 
 ![Every drawn block](drawn_blocks.png)
 
 | quantity | value | source |
 |---|---|---|
-| power at tt, 0 dBm LO, IBIAS included | 1.43 mW | conv, run of commit 7bbe871, extracted blocks |
+| power at tt, 0 dBm LO, IBIAS included | 1.43 mW | conv, run of commit 142cb2e, extracted blocks |
 | core stack with the LO on | 0.449 mA | conv, same run |
 | IF followers, bias generators, trim bleed and IBIAS | 0.74 mA | 1.19 mA of supply current less the stack |
 
@@ -169,7 +169,7 @@ Of the remainder the two followers take 0.48 mA by design and the trim bleed abo
 ## LO range
 
 Every row of the specification and the gate rating hold with the LO from -3 to +3 dBm.
-The lo_range bench gives the conversion gain at both ends and the largest gate voltage of a core device at +3 dBm, at every corner (run of commit 7bbe871, extracted blocks):
+The lo_range bench gives the conversion gain at both ends and the largest gate voltage of a core device at +3 dBm, at every corner (run of commit 142cb2e, extracted blocks):
 
 | LO | tt | slow_cold | fast_hot |
 |---|---|---|---|
