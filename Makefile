@@ -5,6 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 
+# A recipe that fails leaves no half-written record behind.
+.DELETE_ON_ERROR:
+
 # Every layout/fd_*.tcl draws one block into build/layout/BLOCK.gds, and signoff/BLOCK.toml extracts it.
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/fd_*.tcl))
 

@@ -5,7 +5,8 @@
 set -euo pipefail
 corner=$1
 cd "$(dirname "$0")/.."
-echo "# commit $(git rev-parse --short HEAD), psrr at $corner, 12 fixed-seed samples"
+mkdir -p build
+echo "# Written by scripts/psrr_shares.sh $corner in a checkout of commit $(git rev-parse --short HEAD): psrr at $corner, 12 fixed-seed samples, schematic then drawn blocks extracted"
 for netlist in schematic extracted; do
   flag=""
   [ "$netlist" = schematic ] && flag="--schematic"

@@ -6,10 +6,10 @@ Design
 
 fd_test_ctrl is the production-test sequencer of field-doubler, clocked by the tester's 20 ns test clock.
 Synthesis in sg13g2_stdcell gives 52 registers and about 210 other cells, 4460 um2 before timing repair.
-We take it through the kit's stock OpenROAD-flow-scripts to a routed, filled layout with `bash flow/ctrl/run_flow.sh`.
+It goes through the kit's stock OpenROAD-flow-scripts to a routed, filled layout with `bash flow/ctrl/run_flow.sh`.
 The run works in build/ctrl_flow and prints the worst setup slack, the worst hold slack and the detailed-route violations, which the ctrl_flow bench hands to sign-off.
 
-The figures come from a step of our own on the final database.
+The figures come from the project's own step on the final database.
 It loads the slow and fast Liberty, reads the project's SDC with its derate, and extracts the routing with the platform's OpenRCX rules.
 Its slacks agree with the flow's own final report.
 

@@ -36,7 +36,7 @@ Fix
 The LO tap cannot meet both of its budgets.
 Behind a large filter capacitor the real part seen by the LO gate at 905 MHz is the series resistor itself, and the read error is 0.45 V times the whole series resistance over 10 Mohm.
 With rppd 8.7% high at slow_cold, 20 kohm would read about 1.05 mV there.
-We kept the 1 mV read error at every corner, so the LO gates see 17.0 kohm at tt (15.5 kohm at fast_hot) instead of the 20 kohm target.
+The 1 mV read error is kept at every corner, so the LO gates see 17.0 kohm at tt (15.5 kohm at fast_hot) instead of the 20 kohm target.
 Against a gate matched to a few hundred ohms this costs well under 0.1 dB.
 
 Drawn block

@@ -40,7 +40,7 @@ The fourth attempt combined three changes in a copy of the schematic: the RF NMO
 It was run on the schematic, with the IF buffer at its earlier 0.2 mA sinks and 0.1 Mohm gate resistors (`signoff sim ... --schematic`, noise, conv, p1db and cmloop at tt, leak on 12 samples at tt).
 
 - The estimate at tt fell to 16.6 dB, still above the 14 dB stretch row.
-- The worst 2f_LO leakage of 12 samples rose to -44.7 dBm, over the -45 dBm that we hold the leakage to.
+- The worst 2f_LO leakage of 12 samples rose to -44.7 dBm, over the -45 dBm that the leakage is held to.
 - The larger RF pair draws more stack current, so power rose to 1.50 mW at tt, over the 1.45 mW budget.
 - The least PMOS source-drain voltage at -14 dBm fell to 0.139 V at tt, closer to its 0.12 V row than the adopted design.
 

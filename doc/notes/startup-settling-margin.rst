@@ -6,7 +6,7 @@ Symptom
 
 The startup bench gave 4.61 us at slow_cold and 3.69 us at tt, against the 5 us row.
 The supply current settled last, and the IF common mode about 1 us before it.
-We wanted at least 1.5 us of margin at every corner.
+The aim was at least 1.5 us of margin at every corner.
 
 The bench now also prints the settling time of each bias node within 1 mV (``settle_node_NAME_us``) and names the last one.
 A 2% band would hide the problem on these nodes, because the stack current moves by 3 to 4% per millivolt of VBLO.

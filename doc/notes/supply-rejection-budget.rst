@@ -10,7 +10,7 @@ With fd_core drawn the CI run gave 32.5 dB at slow_cold, and with every on-chip 
 Shares
 ------
 
-We first separated the two changes that came together when the core was drawn (runs/psrr_shares_slow_cold.txt, the circuit of commit ef56f21, 12 samples at slow_cold):
+The two changes that came together when the core was drawn were separated first (runs/psrr_shares_slow_cold.txt, `scripts/psrr_shares.sh slow_cold` in a checkout of commit 5fc41cd, where fd_core alone is drawn, 12 samples at slow_cold):
 
 - With the larger bias generator and the schematic core the worst sample is 36.4 dB, against 36.6 dB before the generator grew.
 - With the extracted core the worst sample is 32.5 dB.

@@ -91,13 +91,13 @@ The datasheet is doc/datasheet.md.
 The whole run of commit 142cb2e took 28 minutes 5 s on 8 cores: the seven block configurations about 5 minutes together, the spec check of field_doubler.toml 1244 s and its faults 191 s.
 Two earlier clean-clone runs of the same sources, before they were committed, gave the same value for every row and took 23 minutes 28 s and 21 minutes 1 s (spec check 1078 s and 927 s).
 The CI run of commit d033498, with fd_core alone drawn, had taken 30 minutes 41 s, of which the spec check 1552 s.
-The merged netlists of the new blocks hold 6 to 63 devices each, and we did not time a bench on Magic's finger-by-finger extraction of them.
+The merged netlists of the new blocks hold 6 to 63 devices each, and no bench was timed on Magic's finger-by-finger extraction of them.
 
 ### Recorded runs
 
 The one-off runs are in runs/, each with the make target that writes it:
 
-- supply rejection with the landed bias generator on the schematic core and on the extracted core at slow_cold (`make psrr_shares`, made on the circuit of commit ef56f21, before the other blocks were drawn);
+- supply rejection with the landed bias generator on the schematic core and on the extracted core at slow_cold (`make psrr_shares`, made in a checkout of commit 5fc41cd, before the other blocks were drawn);
 - supply rejection at 1, 2 and 4 MHz on 12 samples at every corner, drawn blocks extracted (`make psrr_frequencies`): 34.2, 32.9 and 33.1 dB at slow_cold, 35.8 dB at 4 MHz at fast_hot, and at least 36 dB elsewhere;
 - supply rejection with one imbalance at a time on the schematic at slow_cold (`make psrr_sensitivity`);
 - the block benches at the crossings of the specification's ranges (`make crossings`, drawn blocks extracted), where every row of the specification holds and two of the blocks' own rows miss, listed in signoff/pending (doc/notes/crossings-drawn-blocks.rst);

@@ -65,7 +65,7 @@ The tables after the first hold each drawn block's own row, from its block bench
 
 The tables are written by scripts/datasheet_table.py from the values of one run of `env HOME= CI=true bash .ci/run` on a clean clone of commit 142cb2e.
 Its verdicts were SIGNOFF PASS for every block configuration and SIGNOFF OPEN for field_doubler.toml, open only for the project's supply_rejection_budget row, which misses at slow_cold and is listed in signoff/pending.
-The commits after 142cb2e change documents only.
+The commits after 142cb2e change no circuit, layout script or bench.
 
 <!-- figures table, written by scripts/datasheet_table.py -->
 | row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
