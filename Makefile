@@ -1,7 +1,10 @@
 # field-doubler: benches, recorded runs and the sign-off test
 SIGNOFF ?= signoff
 CONFIG := signoff/field_doubler.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+IQ_CONFIG := signoff/field_doubler_iq.toml
+# The I/Q pair's sign-off is a recorded run (make iq_signoff): its 47 runs took 13 min 45 s on 8 cores,
+# which beside the single mixer's would take CI well past its 30-minute aim.
+CONFIGS := $(filter-out %.limits.toml $(IQ_CONFIG),$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -13,11 +16,13 @@ DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/fd_*.tcl))
 
 BENCHES := conv p1db psrr leak lo_range cmloop startup prodtest noise model ctrl_tb ctrl_flow blk_ifbuf blk_testsw blk_bias
 CORE_BENCHES := core
+IQ_BENCHES := iq iq_p1db iq_cmloop iq_startup
 RUNS := runs/vth_length_ss_cold.txt runs/trim_sweep.txt runs/trim_bleed.txt runs/lo_level_sweep.txt \
 	runs/crossings.txt runs/prodtest_mismatch.txt runs/p1db_tt.txt runs/two_tone_tt.txt runs/model_tt.txt \
-	runs/model_lo_bias_fault_tt.txt runs/model_sweeps_tt.txt runs/lo_power_tt.txt
+	runs/model_lo_bias_fault_tt.txt runs/model_sweeps_tt.txt runs/lo_power_tt.txt runs/iq_window_tt.txt \
+	runs/iq_lo_inductor_tt.txt runs/field_doubler_iq_signoff.txt
 
-.PHONY: all test unit rules signoff pending $(BENCHES) $(CORE_BENCHES) runs crossings prodtest_mismatch clean
+.PHONY: all test unit rules signoff pending $(BENCHES) $(CORE_BENCHES) $(IQ_BENCHES) runs crossings prodtest_mismatch clean
 
 all: conv
 
@@ -28,6 +33,10 @@ $(BENCHES): extracted rtl
 
 $(CORE_BENCHES): layout
 	$(SIGNOFF) sim signoff/fd_core.toml $@ --corner $(CORNER)
+
+# The I/Q pair's benches, every drawn block extracted.
+$(IQ_BENCHES): extracted
+	$(SIGNOFF) sim $(IQ_CONFIG) $@ --corner $(CORNER)
 
 # SIGN-OFF TEST
 # The core is drawn and extracted first, because every configuration simulates it.
@@ -101,7 +110,7 @@ doc/drawn_blocks.png: layout/plot_blocks.py $(DRAWN:%=build/layout/%.gds)
 
 # The recorders keep their output when a case misses, so that the miss is recorded too.
 crossings: runs/crossings.txt
-runs/crossings.txt: scripts/crossings.py scripts/crossings.toml benches/*.sp cells/*.spice
+runs/crossings.txt: scripts/crossings.py scripts/crossings.toml benches/*.sp cells/*.spice build/rtl/fd_test_ctrl.vvp
 	$(PYTHON) scripts/crossings.py > $@ || echo "crossings: a row missed or a run failed, see $@"
 
 # Supply rejection of the drawn blocks against their schematics, and at 1, 2 and 4 MHz on 12 samples at every corner.
@@ -154,6 +163,30 @@ runs/model_lo_bias_fault_tt.txt: tests/faults/lo_bias_from_rf_line.patch model/*
 
 runs/model_sweeps_tt.txt: scripts/model_sweeps.py runs/model_tt.txt model/*.sv
 	$(PYTHON) scripts/model_sweeps.py runs/model_tt.txt > $@
+
+# I/Q PAIR RECORDS
+# The pair's whole sign-off, every row at its corners and samples and the planted fault, with the table
+# and every sample's figures.
+.PHONY: iq_signoff
+iq_signoff: runs/field_doubler_iq_signoff.txt
+runs/field_doubler_iq_signoff.txt: $(IQ_CONFIG) benches/iq*.sp benches/include/iq_*.sp benches/measure.py cells/*.spice tests/faults/iq_*.patch $(DRAWN:%=build/layout/%_merged.spice)
+	{ echo "# Written by make iq_signoff. signoff run $(IQ_CONFIG) -v, drawn blocks extracted"; \
+	  $(SIGNOFF) run $(IQ_CONFIG) -v 2>&1; status=$$?; \
+	  echo "# table"; cat build/signoff/field_doubler_iq/spec/table.md; \
+	  echo "# every run"; cat build/signoff/field_doubler_iq/spec/values.csv; exit $$status; } > $@
+
+# The CI window of 400 to 600 ns beside one of 1.6 to 2.4 us on the same nominal tt pair, and the Q LO
+# inductors at plus and minus 1%, both too long for CI.
+.PHONY: iq_window iq_lo_inductor
+iq_window: runs/iq_window_tt.txt
+runs/iq_window_tt.txt: benches/iq.sp benches/include/iq_*.sp cells/*.spice $(DRAWN:%=build/layout/%_merged.spice)
+	{ echo "# Written by make iq_window. iq at tt, no mismatch, drawn blocks extracted, through signoff sim: the 400 to 600 ns window of CI, then 1.6 to 2.4 us"; \
+	  $(SIGNOFF) sim $(IQ_CONFIG) iq --corner tt --samples 0 --out build/iq_window_short 2>&1 && \
+	  $(SIGNOFF) sim $(IQ_CONFIG) iq --corner tt --samples 0 --at window_start=1.6e-6 --at window_stop=2.4e-6 --out build/iq_window_long 2>&1; } > $@
+
+iq_lo_inductor: runs/iq_lo_inductor_tt.txt
+runs/iq_lo_inductor_tt.txt: scripts/iq_lo_inductor.sh benches/iq.sp benches/include/iq_*.sp cells/*.spice $(DRAWN:%=build/layout/%_merged.spice)
+	scripts/iq_lo_inductor.sh > $@
 
 clean:
 	rm -rf build spec

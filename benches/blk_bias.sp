@@ -8,7 +8,7 @@ VRIP vsup vramp sin(0 20m 2meg 7u 0 0)    ; ripple from 7 us, once the ramp has 
 RSUP vsup vdd 0.5
 IREF vdd ibias 10u
 
-XDUT vdd 0 ibias vblo vbrn vbuf vsink vtr fd_bias
+XDUT vdd 0 ibias vblo vbrn vbuf vsink vtr vbufq fd_bias
 
 * LO PAIR GATES
 * Each gate carries the 5.4 pF termination and the 2.3 pF match shunt of the mixer.
@@ -24,11 +24,15 @@ RRFN vbrn grfn 10k
 CRFN grfn 0 6.4p
 
 * FOLLOWER GATES AND MIRROR LINES
-* The IF buffer reaches its follower gates through 0.13 Mohm, each held by a 2 pF coupling capacitor.
+* Each IF buffer reaches its follower gates through 0.13 Mohm, each held by a 2 pF coupling capacitor.
 RBUFP vbuf gbufp 130k
 CBUFP gbufp 0 2p
 RBUFN vbuf gbufn 130k
 CBUFN gbufn 0 2p
+RBUFQP vbufq gbufqp 130k
+CBUFQP gbufqp 0 2p
+RBUFQN vbufq gbufqn 130k
+CBUFQN gbufqn 0 2p
 CSINK vsink 0 1p
 CTR vtr 0 1p
 
@@ -38,16 +42,18 @@ CTR vtr 0 1p
 IPVBLO 0 xdut.vgslo dc 0 ac 0
 IPVBRN 0 xdut.vbrnrep dc 0 ac 0
 IPVBUF 0 xdut.vbufrep dc 0 ac 0
+IPVBUFQ 0 xdut.vbufrepq dc 0 ac 0
 
 .control
 set fourgridsize = 2000
-save v(vdd) v(vblo) v(vbrn) v(vbuf) v(vsink) v(vtr) v(ibias) v(xdut.vgslo) v(xdut.vbrnrep) v(xdut.vcommon) i(VSUP)
+save v(vdd) v(vblo) v(vbrn) v(vbuf) v(vbufq) v(vsink) v(vtr) v(ibias) v(xdut.vgslo) v(xdut.vbrnrep) v(xdut.vcommon) i(VSUP)
 
 * FILTER TIME CONSTANTS
-foreach name vblo vbrn vbuf
+foreach name vblo vbrn vbuf vbufq
   alter IPVBLO ac = 0
   alter IPVBRN ac = 0
   alter IPVBUF ac = 0
+  alter IPVBUFQ ac = 0
   alter IP{$name} ac = 1u
   ac dec 50 10k 100meg
   let mag = abs(v($name))
@@ -65,7 +71,7 @@ end
 tran 2n 11u 0 5n
 
 * LEVELS
-foreach name vblo vbrn vbuf vsink vtr ibias
+foreach name vblo vbrn vbuf vbufq vsink vtr ibias
   let final = 1e9
   meas tran final avg v($name) from=6.5u to=7u > /dev/null
   if final < 1e8
@@ -102,7 +108,7 @@ end
 * VSINK is held by IBIAS from the start and may never leave the band.
 let latest = 0
 let settle_fail = 0
-foreach name vblo vbrn vbuf vsink vtr
+foreach name vblo vbrn vbuf vbufq vsink vtr
   let final = 1e9
   meas tran final avg v($name) from=6.5u to=7u > /dev/null
   let err = abs(v($name) - final)
@@ -133,14 +139,16 @@ end
 * RIPPLE
 * The 500 kHz fundamental spans the last 2 us, so its fourth harmonic
 * reads the 2 MHz ripple over four whole periods.
-fourier 500k v(vblo) v(vbrn) v(vbuf) v(vdd) > /dev/null
+fourier 500k v(vblo) v(vbrn) v(vbuf) v(vdd) v(vbufq) > /dev/null
 let rip_lo = fourier11[1][4] * 1e3
 let rip_rf = fourier12[1][4] * 1e3
 let rip_buf = fourier13[1][4] * 1e3
 let rip_vdd = fourier14[1][4] * 1e3
+let rip_bufq = fourier15[1][4] * 1e3
 echo "ripple_vblo_mv = $&rip_lo"
 echo "ripple_vbrn_mv = $&rip_rf"
 echo "ripple_vbuf_mv = $&rip_buf"
+echo "ripple_vbufq_mv = $&rip_bufq"
 echo "ripple_vdd_mv = $&rip_vdd"
 .endc
 .end

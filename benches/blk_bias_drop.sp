@@ -7,7 +7,7 @@ RSUP vsup vdd 0.5
 IREF vdd ibias 10u
 RREF vdd ibias 10meg                 ; output resistance of the reference
 
-XDUT vdd 0 ibias vblo vbrn vbuf vsink vtr fd_bias
+XDUT vdd 0 ibias vblo vbrn vbuf vsink vtr vbufq fd_bias
 
 * MIXER LOADS
 * Each LO gate carries the 5.4 pF termination and the 2.3 pF match shunt behind its 10 kohm,
@@ -24,6 +24,10 @@ RBUFP vbuf gbufp 100k                ; IF buffer gate resistors and coupling cap
 CBUFP gbufp 0 2p
 RBUFN vbuf gbufn 100k
 CBUFN gbufn 0 2p
+RBUFQP vbufq gbufqp 100k             ; the second IF buffer's gates
+CBUFQP gbufqp 0 2p
+RBUFQN vbufq gbufqn 100k
+CBUFQN gbufqn 0 2p
 CSINK vsink 0 3p                     ; the 40 sink fingers of the IF buffer
 CTR vtr 0 1p
 

@@ -7,7 +7,7 @@ fd_trim block bench, shift at trim code 01
 VSUP vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 IREF vdd ibias 10u
 RREF vdd ibias 10meg                ; output resistance of the reference
-XBIAS vdd 0 ibias vblo vbrn vbuf vsink vtr fd_bias
+XBIAS vdd 0 ibias vblo vbrn vbuf vsink vtr vbufq fd_bias
 
 XDUT vdd 0 xcm tap trim0 trim1 vtr fd_trim
 

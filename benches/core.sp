@@ -12,7 +12,7 @@ XCORE vdd 0 logp logn rfgp rfgn ifmp ifmn xcm tap tap fd_core
 * gate bias, bleed and IF load. They are schematic here.
 VDD vdd 0 {vdd}
 IREF vdd ibias 10u
-XBIAS vdd 0 ibias vblo vbrn vbuf vsink vtr fd_bias
+XBIAS vdd 0 ibias vblo vbrn vbuf vsink vtr vbufq fd_bias
 XTRIM vdd 0 xcm tap vtrim0 0 vtr fd_trim
 VTRIM0 vtrim0 0 {vdd}
 XBUF vdd 0 ifmp ifmn ifp ifn vbuf vsink fd_ifbuf

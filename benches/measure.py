@@ -157,26 +157,44 @@ def post_p1db(directory):
     print(f"ip1db_dbm = {p1db:.3f}")
 
 
-def post_cmloop(directory):
+def state_margin(directory, prefix):
+    """Phase margin, crossing and low-frequency loop gain from one state's two injection sweeps."""
+    voltage = read_table(os.path.join(directory, f"{prefix}_v.txt"), 5)
+    current = read_table(os.path.join(directory, f"{prefix}_i.txt"), 3)
+    frequencies = voltage[0]
+    gains = []
+    for index in range(len(frequencies)):
+        forward = complex(voltage[1][index], voltage[2][index])
+        back = complex(voltage[3][index], voltage[4][index])
+        through = complex(current[1][index], current[2][index])
+        voltage_ratio = -back / forward
+        current_ratio = (1.0 + through) / (-through)
+        gains.append(loop_gain(voltage_ratio, current_ratio))
+    margin, crossing = phase_margin(frequencies, gains)
+    return margin, crossing, abs(gains[0])
+
+
+def loop_margins(directory, core=""):
+    """Each LO state's margin, crossing and loop gain, then the least margin, for one core's loop files
+    (loop_STATE_* for the single mixer, loop_CORE_STATE_* for a core of the pair)."""
+    tag = f"{core}_" if core else ""
     margins = []
     for state in ("rest", "crest"):
-        voltage = read_table(os.path.join(directory, f"loop_{state}_v.txt"), 5)
-        current = read_table(os.path.join(directory, f"loop_{state}_i.txt"), 3)
-        frequencies = voltage[0]
-        gains = []
-        for index in range(len(frequencies)):
-            forward = complex(voltage[1][index], voltage[2][index])
-            back = complex(voltage[3][index], voltage[4][index])
-            through = complex(current[1][index], current[2][index])
-            voltage_ratio = -back / forward
-            current_ratio = (1.0 + through) / (-through)
-            gains.append(loop_gain(voltage_ratio, current_ratio))
-        margin, crossing = phase_margin(frequencies, gains)
-        print(f"pm_{state}_deg = {margin:.2f}")
-        print(f"fu_{state}_mhz = {crossing / 1e6:.3f}")
-        print(f"loop_dc_{state} = {abs(gains[0]):.2f}")
+        margin, crossing, dc_gain = state_margin(directory, f"loop_{tag}{state}")
+        print(f"pm_{tag}{state}_deg = {margin:.2f}")
+        print(f"fu_{tag}{state}_mhz = {crossing / 1e6:.3f}")
+        print(f"loop_dc_{tag}{state} = {dc_gain:.2f}")
         margins.append(margin)
-    print(f"phase_margin_deg = {min(margins):.2f}")
+    print(f"phase_margin_{tag}deg = {min(margins):.2f}")
+
+
+def post_cmloop(directory):
+    loop_margins(directory)
+
+
+def post_iq_cmloop(directory):
+    for core in "iq":
+        loop_margins(directory, core)
 
 
 # The bias nodes are judged against 1 mV, because 2% of VBLO would hide a 20% error in the stack current.
@@ -228,6 +246,177 @@ def post_startup(directory):
     node, time = last_settled(output_settles)
     print(f"note: {node} is the last output node to settle within {OUTPUT_BAND_V * 1e3:g} mV")
     print(f"settle_output_us = {time:.3f}")
+
+
+# START-UP OF THE PAIR
+# The pair settles when the supply current and each core's IF common mode are within 2% and each
+# buffer's VBUF and gates within 5 mV, the single mixer's two start-up rows taken over both cores.
+# The bias nodes are printed against 1 mV, as diagnostics.
+IQ_SHARED_NODES = ("vblo", "vbrn", "rf_gates", "vtr")
+IQ_CORE_NODES = ("lo_gates", "com", "vbuf", "buffer_gates", "tap", "xcm")
+IQ_WATCHED_NODES = IQ_SHARED_NODES + tuple(f"{node}_{core}" for core in "iq" for node in IQ_CORE_NODES)
+IQ_OUTPUT_NODES = tuple(f"{node}_{core}" for core in "iq" for node in OUTPUT_NODES)
+
+
+def node_record(directory, node):
+    times, values = read_table(os.path.join(directory, f"node_{node}.txt"), 2)
+    return [time * 1e6 for time in times], values
+
+
+def post_iq_startup(directory):
+    figures = read_figures(os.path.join(directory, "run.log"))
+    (supply_up,) = need(figures, "t_vdd90_us")
+    times, current, mode_i, mode_q = read_table(os.path.join(directory, "startup.txt"), 4)
+    times_us = [time * 1e6 for time in times]
+    settles = {}
+    settles["supply_current"], current_final = settle_time(times_us, current, supply_up, 0.02)
+    settles["if_cm_i"], _ = settle_time(times_us, mode_i, supply_up, 0.02)
+    settles["if_cm_q"], _ = settle_time(times_us, mode_q, supply_up, 0.02)
+    print(f"final_supply_ma = {current_final * 1e3:.4f}")
+
+    for node in IQ_WATCHED_NODES:
+        node_times, node_values = node_record(directory, node)
+        try:
+            settle, _ = settle_time(node_times, node_values, supply_up, 0.0, band=NODE_BAND_V)
+            print(f"settle_node_{node}_us = {settle:.3f}")
+        except UnsettledError:
+            print(f"note: {node} does not settle within {NODE_BAND_V * 1e3:g} mV in the record")
+
+    for node in IQ_OUTPUT_NODES:
+        node_times, node_values = node_record(directory, node)
+        settles[node], _ = settle_time(node_times, node_values, supply_up, 0.0, band=OUTPUT_BAND_V)
+    for name, settle in settles.items():
+        print(f"settle_{name}_us = {settle:.3f}")
+    name, time = last_settled(settles)
+    print(f"note: {name} is the last to settle")
+    print(f"settle_pair_us = {time:.3f}")
+
+
+# QUADRATURE FIT
+# The IF buffer's input high-pass (about 0.41 us) leaves a decaying term in every channel's window, whose
+# size depends on the channel's start phase. The fit carries an offset, a ramp and a quadratic term beside
+# the two quadratures, so that the decay does not leak into the tone.
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting on a small square system."""
+    size = len(vector)
+    rows = [list(matrix[row]) + [vector[row]] for row in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0.0:
+            raise MeasureError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= factor * rows[column][index]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        total = rows[row][size] - sum(rows[row][index] * result[index] for index in range(row + 1, size))
+        result[row] = total / rows[row][row]
+    return result
+
+
+def fit_tone(times, values, frequency):
+    """Complex amplitude P of the tone at frequency, values ~ Re(P exp(j w t)), fitted by least squares
+    with an offset, a ramp and a quadratic term. The record must hold at least one period."""
+    if len(times) != len(values) or len(times) < 20:
+        raise MeasureError("fit record too short")
+    if not all(math.isfinite(value) for value in list(times) + list(values)):
+        raise MeasureError("non-finite value in fit record")
+    span = times[-1] - times[0]
+    if span * frequency < 1.0 - 1e-9:
+        raise MeasureError("fit record shorter than one period")
+    middle = (times[0] + times[-1]) / 2
+    omega = 2 * math.pi * frequency
+    normal = [[0.0] * 5 for _ in range(5)]
+    right = [0.0] * 5
+    for time, value in zip(times, values):
+        offset = 2 * (time - middle) / span
+        basis = (math.cos(omega * time), math.sin(omega * time), 1.0, offset, offset * offset)
+        for row in range(5):
+            right[row] += basis[row] * value
+            for column in range(5):
+                normal[row][column] += basis[row] * basis[column]
+    cosine, sine = solve(normal, right)[:2]
+    return complex(cosine, -sine)
+
+
+def window(times, values, start, stop):
+    """The part of a record from start to stop, both included."""
+    kept = [(time, value) for time, value in zip(times, values) if start - 1e-15 <= time <= stop + 1e-15]
+    if not kept:
+        raise MeasureError("no samples in the window")
+    return [time for time, _ in kept], [value for _, value in kept]
+
+
+def image_rejection_db(gain_ratio, phase_error_deg):
+    """Image rejection of a pair whose Q path has gain_ratio and phase_error_deg against the ideal."""
+    theta = math.radians(phase_error_deg)
+    wanted = 1 + 2 * gain_ratio * math.cos(theta) + gain_ratio ** 2
+    image = 1 - 2 * gain_ratio * math.cos(theta) + gain_ratio ** 2
+    # Floors keep an exact cancellation finite, so that it prints as a number.
+    return 10 * math.log10(max(wanted, 1e-30) / max(image, 1e-30))
+
+
+def quadrature_figures(phasor_i, phasor_q, source_amplitude):
+    """Gains of both channels against the source, the gain imbalance, the signed phase of Q against
+    I (wrapped to -180..180), its distance from +90 degrees and the image rejection."""
+    if source_amplitude <= 0 or abs(phasor_i) == 0 or abs(phasor_q) == 0:
+        raise MeasureError("zero amplitude in the quadrature figures")
+    gain_i = 20 * math.log10(abs(phasor_i) / source_amplitude)
+    gain_q = 20 * math.log10(abs(phasor_q) / source_amplitude)
+    phase = math.degrees(cmath.phase(phasor_q / phasor_i))
+    error = phase - 90.0
+    if error <= -180.0:
+        error += 360.0
+    return {
+        "cg_i_db": gain_i,
+        "cg_q_db": gain_q,
+        "cg_min_db": min(gain_i, gain_q),
+        "gain_imbalance_db": abs(gain_q - gain_i),
+        "q_phase_deg": phase,
+        "phase_error_deg": abs(error),
+        "image_rejection_db": image_rejection_db(abs(phasor_q) / abs(phasor_i), error),
+    }
+
+
+IF_FREQUENCY = 5e6
+
+
+def post_iq(directory):
+    figures = read_figures(os.path.join(directory, "run.log"))
+    start_ns, stop_ns, source = need(figures, "window_start_ns", "window_stop_ns", "rf_source_v")
+    times, in_phase, quadrature = read_table(os.path.join(directory, "iq_window.txt"), 3)
+    start, stop = start_ns * 1e-9, stop_ns * 1e-9
+    times_i, values_i = window(times, in_phase, start, stop)
+    times_q, values_q = window(times, quadrature, start, stop)
+    results = quadrature_figures(fit_tone(times_i, values_i, IF_FREQUENCY),
+                                 fit_tone(times_q, values_q, IF_FREQUENCY), source)
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+
+
+P1DB_LEVELS_DBM = (-40, -22, -18, -14)
+
+
+def post_iq_p1db(directory):
+    """Each channel's input 1 dB compression, every level's window read by the quadrature fit."""
+    figures = read_figures(os.path.join(directory, "run.log"))
+    start_ns, stop_ns = need(figures, "window_start_ns", "window_stop_ns")
+    gains = {"i": [], "q": []}
+    for level in P1DB_LEVELS_DBM:
+        (source,) = need(figures, f"rf_source_v_m{-level}")
+        times, in_phase, quadrature = read_table(os.path.join(directory, f"iq_m{-level}.txt"), 3)
+        for core, values in (("i", in_phase), ("q", quadrature)):
+            kept_times, kept_values = window(times, values, start_ns * 1e-9, stop_ns * 1e-9)
+            gain = 20 * math.log10(abs(fit_tone(kept_times, kept_values, IF_FREQUENCY)) / source)
+            print(f"gain_{core}_db_m{-level} = {gain:.4f}")
+            gains[core].append(gain)
+    for core in "iq":
+        p1db, bounded = input_p1db(list(P1DB_LEVELS_DBM[1:]), gains[core][1:], gains[core][0])
+        if not bounded:
+            print(f"note: channel {core.upper()} compresses under 1 dB at -14 dBm, so its figure is a lower bound")
+        print(f"ip1db_{core}_dbm = {p1db:.3f}")
 
 
 # NOISE FIGURE ESTIMATE
@@ -297,7 +486,9 @@ def post_noise(directory):
 
 
 def main(argv):
-    steps = {"p1db": post_p1db, "cmloop": post_cmloop, "startup": post_startup, "noise": post_noise}
+    steps = {"p1db": post_p1db, "cmloop": post_cmloop, "startup": post_startup, "noise": post_noise,
+             "iq": post_iq, "iq_p1db": post_iq_p1db, "iq_cmloop": post_iq_cmloop,
+             "iq_startup": post_iq_startup}
     if len(argv) != 2 or argv[1] not in steps:
         print("usage: measure.py " + "|".join(steps), file=sys.stderr)
         return 2

@@ -12,6 +12,7 @@ VFORCEN vforcen 0 {vforcen}
 RFORCEP vforcep lop {rforce}
 RFORCEN vforcen lon {rforce}
 .option method=gear reltol=1e-4
+.option sparse                      ; ngspice has no noise analysis with KLU, which the configuration sets
 
 .control
 set num_threads=1

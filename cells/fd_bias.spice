@@ -1,4 +1,4 @@
-.subckt fd_bias VDD VSS IBIAS VBLO VBRN VBUF VSINK VTR
+.subckt fd_bias VDD VSS IBIAS VBLO VBRN VBUF VSINK VTR VBUFQ
 * MOS junction areas are left at zero, so the kit model computes as, ad, ps and pd from w and ng.
 
 * REFERENCE
@@ -16,6 +16,7 @@ XMPLO vgslo pgate VDD VDD sg13_lv_pmos w=324u l=2u ng=81   ; 162 uA, 42 uA repli
 XMPRF vbrnrep pgate VDD VDD sg13_lv_pmos w=208u l=2u ng=52  ; 104 uA, low overdrive leaves 0.2 V at slow_cold
 XMPTR VTR pgate VDD VDD sg13_lv_pmos w=20u l=2u ng=5       ; 10 uA
 XMPBUF vbufrep pgate VDD VDD sg13_lv_pmos w=20u l=2u ng=5  ; 10 uA
+XMPBUFQ vbufrepq pgate VDD VDD sg13_lv_pmos w=20u l=2u ng=5  ; 10 uA for the second IF buffer
 
 * LO GATE BIAS
 * The LO and RF generators run at three and four times their first current. Their PMOS sources are what
@@ -41,8 +42,12 @@ XRTR vtrsrc vtrsw VSS rppd w=1u l=38u                   ; 10 kohm, same geometry
 XMTRSW vtrsw VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; stands for the trim switch, always on
 
 * BUFFER GATE BIAS
+* Each IF buffer of the I/Q pair has a leg of its own (VBUF for I, VBUFQ for Q). Four 0.13 Mohm gate
+* resistors on one filter settle about a third slower and would miss the start-up budget at slow_cold.
 XMBUF vbufrep vbufrep vbufsrc VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; diode at 5 uA/um
 XRBUF vbufsrc VSS VSS rppd w=1u l=94u                             ; 24 kohm, VBUF moves 2.6 mV per um of length
+XMBUFQ vbufrepq vbufrepq vbufsrcq VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; same diode and density as XMBUF
+XRBUFQ vbufsrcq VSS VSS rppd w=1u l=94u                               ; same length as XRBUF, so VBUFQ tracks VBUF
 
 * OUTPUT FILTERS
 * The mixer hangs about 15 pF on each of VBLO and VBRN behind its 10 kohm gate resistors. The series
@@ -53,5 +58,7 @@ XRFRF vbrnrep VBRN VSS rppd w=1u l=3.6u    ; 1 kohm, the replica adds 2.5 kohm
 XCFRF VBRN VSS cap_cmim w=36.5u l=36.5u    ; 2 pF
 XRFBUF vbufrep VBUF VSS rhigh w=1u l=14u   ; 20 kohm, the IF buffer gate resistors are far larger
 XCFBUF VBUF VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
+XRFBUFQ vbufrepq VBUFQ VSS rhigh w=1u l=14u  ; 20 kohm, as XRFBUF
+XCFBUFQ VBUFQ VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
 
 .ends fd_bias

@@ -16,7 +16,7 @@ XTRIM VDD VSS XCM TAP TRIM0 TRIM1 VTR fd_trim
 
 * IF BUFFER, BIAS, TEST
 XBUF VDD VSS IFMP IFMN IFP IFN VBUF VSINK fd_ifbuf
-XBIAS VDD VSS IBIAS VBLO VBRN VBUF VSINK VTR fd_bias
+XBIAS VDD VSS IBIAS VBLO VBRN VBUF VSINK VTR VBUF fd_bias   ; both buffer legs on the one buffer
 XTSW VDD VSS TEST_EN SNS_LO SNS_RF BIAS_OFF_IN RD_IF LOGP LOGN RFGP RFGN IFMP IFMN ATBP ATBN BIAS_OFF fd_testsw
 
 * ESTIMATED WIRE LOADS

@@ -119,7 +119,7 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 The plan's section on margins, drawn blocks and an I/Q pair was reviewed the same way, against the landed circuit and its recorded runs.
-R19 to R23 concern the I/Q pair, which is not built yet, so each is covered by the pair's work and its configuration when they come.
+R19 to R23 concern the I/Q pair, cells/fd_iq.spice, whose rows are in signoff/field_doubler_iq.toml and whose whole sign-off is the recorded run `make iq_signoff` (runs/field_doubler_iq_signoff.txt).
 M1 to M4 are the margin cases found on the landed single mixer.
 
 .. list-table::
@@ -135,27 +135,27 @@ M1 to M4 are the margin cases found on the landed single mixer.
      - Each IF buffer input is a high-pass of about 0.4 us, so a window read by one-period integrals carries a decaying start-up term whose size depends on each channel's start phase. Between the I and Q channels it can reach 2.7 degrees or 0.39 dB, which alone caps image rejection near 33 dB.
      - risks the pair's phase and image rejection rows
      - Each channel's window is read by a least-squares fit of the two IF quadratures with an offset, a ramp and a quadratic term.
-     - the pair's bench with a known-answer test and one recorded run with a later window, when the pair is built (not built yet).
+     - benches/measure.py's fit_tone with its known-answer test in tests/test_measure.py (two tones 90 degrees apart through 0.41 us from rest at five start phases, read within 0.05 degree and 0.01 dB); runs/iq_window_tt.txt, where a 1.6 to 2.4 us window on the nominal tt pair reads the phase 0.09 degree and the gains 0.05 dB above the 400 to 600 ns window of the bench; and the planted fault of exchanged LO ports, caught by the signed_phase row in the recorded sign-off.
    * - R20
      - At the first plan's limits, 1.0 dB of gain imbalance and 2 degrees give 24.4 dB of image rejection, under the 25 dB row. The two lumped LO inductors are identical in every mismatch run, and a 1% difference alone gives 1.1 to 1.3 degrees.
      - risks the image rejection row
      - The image rejection is budgeted as one error vector of at most 11.9%, the rows are 0.7 dB and 2 degrees, image rejection is computed per sample, and the datasheet states the LO inductor matching.
-     - the pair's bench and a recorded run with the Q LO inductor at plus and minus 1%, when the pair is built (not built yet).
+     - the iq bench, which prints image rejection from each sample's own gain ratio and phase, and runs/iq_lo_inductor_tt.txt (`make iq_lo_inductor`): the Q LO inductors at plus and minus 1% move the phase by +1.10 and -1.10 degrees, so the datasheet asks for the Q inductors within 1% of the I ones.
    * - R21
      - One VBUF source for four 0.2 Mohm gate resistors makes the pair's buffer gates settle a third slower, past the 5 us row at slow_cold. VBLO carries twice the single mixer's capacitance from the same current.
      - risks the pair's start-up row
      - Each fd_ifbuf gets its own VBUF filter, or a VBUF source resistance far below its gate resistors, and the pair has start-up and CM loop rows.
-     - the pair's startup and cmloop benches at every corner, when the pair is built (not built yet). The single mixer's gate resistors are now 0.13 Mohm (M2), which shortens this time constant by a third.
+     - fd_bias has a second 10 uA replica leg with its own 20 kohm and 2 pF filter (VBUFQ), one for each buffer, and the pair's startup row (iq_startup, every corner, last node printed) and cm_stability_i and _q rows (iq_cmloop) in the recorded sign-off. The single mixer ties both legs to its one buffer.
    * - R22
      - Two cores on one RF gate node lower the gate resistance from about 200 to 152 ohm, which the single mixer's DC formula does not see, so it over-predicts each core by about 1 dB and reaches 1.71 dB with the crossing case.
      - risks the pair's prediction row
      - The pair has its own constant, set once at tt on the pair, and a prediction row at every corner and both passive crossings.
-     - the pair's prodtest, which comes with the work that draws and tests the pair (not built yet).
+     - the RF match is recomputed for about 152 ohm (cells/fd_iq.spice). The pair's production test, its own constant and its prediction row come with the work that draws the pair's floor plan and tests it, which is not built; signoff/pending lists it.
    * - R23
      - Twelve samples of the pair at three corners and its other rows add about 20 minutes to CI.
      - risks the CI time, no row
      - A merged-finger netlist for every drawn leaf, all of one sample's figures from one run, ratio figures at the coarsest tolerance checked against 1e-4, one pair run timed first, and recorded make targets for what does not fit.
-     - the whole CI time in the README with the pair's share, when the pair is built (not built yet). Every drawn leaf of the single mixer already has its merged netlist.
+     - the note Run time of the I/Q pair's benches: KLU for every bench but noise, the ratio figures at reltol 1e-3 and 50 ps checked against 1e-4 on two samples, the fault on a nominal signed-phase row, and the pair's sign-off as the recorded make target `make iq_signoff`, since it does not fit beside the single mixer in about 30 minutes. The README gives the CI time and the pair's share.
    * - M1
      - Supply ripple at 1 MHz on 12 mismatch samples with other seeds gives 31.7 dB at slow_cold, and the 2 MHz row itself has 2.5 dB of margin, against the plan's 36 dB budget at the worst corner.
      - risks supply_rejection

@@ -97,27 +97,28 @@ set nmos sg13g2::sg13_lv_nmos
 set pmos sg13g2::sg13_lv_pmos
 
 # PMOS MIRROR
-# XMPREF (R), XMPLO (L), XMPRF (F), XMPTR (T) and XMPBUF (B): 148 unit fingers of 4 um / 2 um in
-# three rows, with a dummy on VDD at each end of every row. In the strings each letter is a strip,
-# v a VDD source and any other the drain of the fingers on either side of it.
+# XMPREF (R), XMPLO (L), XMPRF (F), XMPTR (T), XMPBUF (B) and XMPBUFQ (Q): 153 unit fingers of
+# 4 um / 2 um in three rows, with a dummy on VDD at each end of every row. In the strings each letter
+# is a strip, v a VDD source and any other the drain of the fingers on either side of it.
 # The outer rows are equal and mirror-symmetric, LO and RF only. The middle row sits half a pitch
-# over and is broken into three diffusions, so that each odd device (R, L, T, B) ends one of them
-# with a single finger, and it holds three more dummies. The centroid of every device is the
-# centre of the array, exactly.
+# over and is broken into four diffusions, so that each odd device (R, L, T, B, Q) ends one of them
+# with a single finger, and it holds one more dummy. T is symmetric about the centre and B and Q are
+# mirror images of each other. The centroid of every device is the centre of the array, exactly.
 set pitch 2.38
-set outer_row vvLvFvLvFvLvLvFvLvFvLvLvFvLvFvLvLvFvLvFvLvLvFvLvFvLvv
-set middle_row vvLvFvLvLvFvLvLvFvRvR|TvBvvTvvBvvTvB|LvLvFvRvLvFvLvLvFvLvv
-set mirror_roles {v rail R gate L 0.9 F 1.6 T 2.3 B 3.0}
+set outer_row vvLvFvLvFvLvLvFvLvFvLvLvFvLvLvFvLvLvFvLvFvLvLvFvLvFvLvv
+set middle_row vvFvLvFvLvFvLvR|BvQvRvTvBvLv|TvvLvQvTvLvBvQ|LvRvFvLvFvLvFvv
+set mirror_roles {v rail R gate L 0.9 F 1.6 T 2.3 B 3.0 Q 3.7}
 set row_y {80.0 86.2 92.4}
 set ring_x 67.3
 foreach y $row_y prefix {XPA XPB XPC} strips [list $outer_row $middle_row $outer_row] \
-        x0 [list [expr {-26 * $pitch}] [expr {-27.5 * $pitch}] [expr {-26 * $pitch}]] {
+        x0 [list [expr {-27 * $pitch}] [expr {-27.5 * $pitch}] [expr {-27 * $pitch}]] {
     set spans [finger_row $prefix $pmos $pmos_cell 4 2 $x0 $y $strips $mirror_roles]
     track [dict get $spans L] [expr {$y + 0.9}] -70.0
     track [dict get $spans F] [expr {$y + 1.6}] 70.0
     if {[dict exists $spans T]} {
         track [dict get $spans T] [expr {$y + 2.3}] 71.0
         track [dict get $spans B] [expr {$y + 3.0}] -71.0
+        track [dict get $spans Q] [expr {$y + 3.7}] 71.0
     }
     rect m1 -66.9 [expr {$y + 4.56}] 66.9 [expr {$y + 4.86}]
     via via1 -66.6 [expr {$y + 4.71}]
@@ -274,12 +275,23 @@ set buf_y [expr {$filter_y + 14.67}]
 set xs [stack 2 4 -45.0 $buf_y -0.5]
 rect m4 -70.95 [expr {$buf_y - 0.15}] $xs [expr {$buf_y + 0.15}]
 
-# bottom plates joined across the gaps, and to VSS
+# Q filter
+# XCFBUFQ fills the space between the LO filter and the mirror, with XRFBUFQ standing at its left.
+# The MIM is raised until its top plate clears the VBLO pin by the TopMetal1 spacing.
+set q_filter_y 43.5
+device XCFBUFQ sg13g2::cap_cmim 1.0 41.4 w 36.5 l 36.5 wmax 36.5 lmax 36.5
+device XRFBUFQ sg13g2::rhigh -3.0 $q_filter_y w 1 l 14 bar 0 guard 0
+set xt [stack 2 6 -2.5 [expr {$q_filter_y + 0.19}] 0.5]
+rect m6 [expr {$xt - 0.82}] [expr {$q_filter_y - 0.63}] 3.0 [expr {$q_filter_y + 1.01}]
+tag VBUFQ m6 2.0 [expr {$q_filter_y + 0.19}]
+
+# bottom plates joined across the gaps and up to XCFBUFQ, and to VSS
 foreach x {-19.6 19.6} {
     rect m5 [expr {$x - 0.95}] 5.0 [expr {$x + 0.95}] 32.0
     set xs [stack 1 5 [expr {$x - 1.2}] 38.55 0.4]
     rect m5 [expr {$xs - 0.3}] 30.0 [expr {$xs + 0.3}] 38.7
 }
+rect m5 19.3 38.7 19.9 42.0
 
 # BUFFER GATE BIAS
 # XRBUF runs up the left edge, with XMBUF on its top end.
@@ -294,6 +306,23 @@ via via3 -70.8 [expr {[lindex $row_y 1] + 3.0}]
 rect psd -72.6 [expr {$rep_y + 0.2}] -72.1 [expr {$rep_y + 2.0}]
 rect psc -72.5 [expr {$rep_y + 0.3}] -72.2 [expr {$rep_y + 1.9}]
 tag vbufrep m4 -70.8 60.0
+
+# XRBUFQ and XMBUFQ mirror the I leg on the right edge, and vbufrepq comes down from the array's
+# middle to XRFBUFQ.
+device XRBUFQ sg13g2::rppd 73.2 0.5 w 1 l 94 bar 0 guard 0
+finger_row XBQ $nmos $short_cell 2 0.13 73.19 $rep_y Uq {q - U gate}
+rect m2 73.6 95.0 73.8 [expr {$rep_y + 0.4}]
+rect m1 71.55 [expr {$rep_y + 2.43}] 73.4 [expr {$rep_y + 2.73}]
+stack 1 4 71.7 [expr {$rep_y + 2.58}] -0.45
+set q_track_y [expr {[lindex $row_y 1] + 3.7}]
+rect m4 70.65 [expr {$q_track_y - 0.15}] 70.95 [expr {$rep_y + 2.73}]
+via via3 70.8 $q_track_y
+rect psd 72.1 [expr {$rep_y + 0.2}] 72.6 [expr {$rep_y + 2.0}]
+rect psc 72.2 [expr {$rep_y + 0.3}] 72.5 [expr {$rep_y + 1.9}]
+set xs [stack 2 4 -2.5 [expr {$q_filter_y + 14.67}] -0.5]
+rect m4 [expr {$xs - 0.15}] [expr {$q_filter_y + 14.52}] [expr {$xs + 0.15}] [expr {$q_track_y + 0.15}]
+via via3 $xs $q_track_y
+tag vbufrepq m4 $xs 70.0
 
 # TRIM REFERENCE
 # One leg as in fd_trim, between dummy legs: switch at the bottom, R_tune above it, the VTR diode on top.
@@ -356,11 +385,14 @@ rect m2 [expr {$trim_x + 3.2}] [expr {$vdd_track - 0.15}] $vdd_x [expr {$vdd_tra
 tag VDD m2 $vdd_x 20.0
 
 # SUBSTRATE
-# A p-tap line over the capacitors, with M1 up the left edge past XRBUF to the XMBUF tap.
+# A p-tap line over the capacitors, with M1 up the left edge past XRBUF to the XMBUF tap. The right
+# edge has the same for XRBUFQ and XMBUFQ, tied to the trim reference ring at the bottom.
 rect psd -72.5 38.3 [expr {$trim_x + 0.1}] 38.8
 rect psc -72.4 38.4 $trim_x 38.7
 rect m1 -72.4 0.545 -72.1 [expr {$rep_y + 1.9}]
 rect m1 -74.18 0.545 -72.1 0.835
+rect m1 72.1 0.545 72.4 [expr {$rep_y + 1.9}]
+rect m1 66.6 0.545 74.18 0.835
 tag VSS m1 -72.25 20.0
 
 # OUTPUT

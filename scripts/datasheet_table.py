@@ -3,8 +3,11 @@ import csv
 import sys
 import tomllib
 
-BEGIN = "<!-- figures table, written by scripts/datasheet_table.py -->"
-END = "<!-- end of figures table -->"
+# A table's name picks its pair of markers in the datasheet: "figures" for the single mixer, "pair" for the I/Q pair.
+def markers(name):
+    return (f"<!-- {name} table, written by scripts/datasheet_table.py -->", f"<!-- end of {name} table -->")
+
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # SOURCE OF EACH BENCH'S FIGURES
@@ -79,9 +82,13 @@ def table(specification, measured, run):
 
 
 def main(argv):
+    name = "figures"
+    if len(argv) > 2 and argv[1] == "--table":
+        name, argv = argv[2], argv[:1] + argv[3:]
     if len(argv) < 5 or len(argv) % 2 == 0:
-        print("usage: datasheet_table.py DATASHEET RUN LIMITS VALUES [LIMITS VALUES ...]", file=sys.stderr)
+        print("usage: datasheet_table.py [--table NAME] DATASHEET RUN LIMITS VALUES [LIMITS VALUES ...]", file=sys.stderr)
         return 2
+    begin, end = markers(name)
     datasheet, run = argv[1], argv[2]
     lines = []
     for index in range(3, len(argv), 2):
@@ -89,13 +96,13 @@ def main(argv):
         lines.append("")
     with open(datasheet) as handle:
         text = handle.read()
-    if BEGIN not in text or END not in text:
+    if begin not in text or end not in text:
         print(f"datasheet_table: markers missing from {datasheet}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
     with open(datasheet, "w") as handle:
-        handle.write(head + BEGIN + "\n" + "\n".join(lines) + END + tail)
+        handle.write(head + begin + "\n" + "\n".join(lines) + end + tail)
     return 0
 
 

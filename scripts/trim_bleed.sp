@@ -3,7 +3,7 @@ fd_trim bleed of each code with TAP held at 0.39 V
 .include $ROOT/cells/fd_trim.spice
 VDD vdd 0 {vdd}
 IREF vdd ibias 10u
-XBIAS vdd 0 ibias vblo vbrn vbuf vsink vtr fd_bias
+XBIAS vdd 0 ibias vblo vbrn vbuf vsink vtr vbufq fd_bias
 
 * ONE TRIM BLOCK A CODE, SHIFT RESISTOR SHORTED, TAP HELD
 VTAP00 tap00 0 0.39

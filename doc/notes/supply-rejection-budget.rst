@@ -45,3 +45,9 @@ Each was run against the same RF NMOS step on the schematic at slow_cold (runs/p
 A lower COM (RF replica units at l=24u) gave 5%, and a wider RF pair at the same length 14%.
 None of these reaches 36 dB on the extracted draws without breaking another row, so supply_rejection_budget stays in signoff/pending with its best figure, and the specification's 30 dB row holds at every corner.
 A larger gain would need a change to the architecture, such as a DC servo of the IF difference, which the IF node capacitance makes expensive below 5 MHz.
+
+With the pair's second buffer reference leg (fd_bias VBUFQ), which the single mixer ties to its one buffer, VBUF is held
+by two replica legs and two filters in parallel. The worst of 12 samples then reads 34.2 dB at 2 MHz at slow_cold
+(`signoff sim signoff/field_doubler.toml psrr` with KLU on the tree of the pair's commit, and runs/psrr_frequencies.txt),
+35.2 and 34.8 dB at 1 and 4 MHz at slow_cold, and 34.1 dB at 4 MHz at fast_hot, down from 35.8 dB. The row stays in
+signoff/pending with these figures.

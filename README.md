@@ -98,12 +98,61 @@ The merged netlists of the new blocks hold 6 to 63 devices each, and no bench wa
 The one-off runs are in runs/, each with the make target that writes it:
 
 - supply rejection with the landed bias generator on the schematic core and on the extracted core at slow_cold (`make psrr_shares`, made in a checkout of commit 5fc41cd, before the other blocks were drawn);
-- supply rejection at 1, 2 and 4 MHz on 12 samples at every corner, drawn blocks extracted (`make psrr_frequencies`): 34.2, 32.9 and 33.1 dB at slow_cold, 35.8 dB at 4 MHz at fast_hot, and at least 36 dB elsewhere;
+- supply rejection at 1, 2 and 4 MHz on 12 samples at every corner, drawn blocks extracted (`make psrr_frequencies`): 35.2, 34.2 and 34.8 dB at slow_cold, 34.1 dB at 4 MHz at fast_hot, and at least 36 dB elsewhere;
 - supply rejection with one imbalance at a time on the schematic at slow_cold (`make psrr_sensitivity`);
 - the block benches at the crossings of the specification's ranges (`make crossings`, drawn blocks extracted), where every row of the specification holds and two of the blocks' own rows miss, listed in signoff/pending (doc/notes/crossings-drawn-blocks.rst);
 - p1db, two tones, the LO level from -6 to +6 dBm and the model bench at tt for the datasheet's curves.
+- the I/Q pair's whole sign-off (`make iq_signoff`), its iq bench with a 1.6 to 2.4 us window beside the 400 to 600 ns window of its rows (`make iq_window`), and with the Q LO inductors at plus and minus 1% (`make iq_lo_inductor`).
 
 Some runs were made on earlier states of the design and say so in their first line: the threshold against length, the trim sweep and bleed, the LO level sweep of the production-test formula, the production-test error on 12 mismatch samples, the model with the planted LO bias fault, and the run time of one bench on the schematic, on Magic's extraction and on the merged netlist of fd_core.
+
+## I/Q pair
+
+cells/fd_iq.spice is the I/Q pair that the specification names as later work: two fd_core on one RF gate node, each with its own LO port, trim block, IF buffer and test switch, and one bias generator.
+Since the core mixes with 2f_LO, LOQ driven 45 degrees after LOI puts the Q channel 90 degrees ahead of I at the IF.
+
+```
+ LOIP/LOIN --fd_match--[fd_input_lo]-- LOGIP/LOGIN --[fd_core I]-- IFMIP/IFMIN --[fd_ifbuf I]-- IFIP/IFIN
+                                                       |   [fd_trim I]   [fd_testsw I]-- ATBP/ATBN
+ RFP/RFN --fd_match--[fd_input_rf]-- RFGP/RFGN, one gate node for both cores
+                                                       |   [fd_trim Q]   [fd_testsw Q]-- ATBQP/ATBQN
+ LOQP/LOQN --fd_match--[fd_input_lo]-- LOGQP/LOGQN --[fd_core Q]-- IFMQP/IFMQN --[fd_ifbuf Q]-- IFQP/IFQN
+ IBIAS -- [fd_bias] -- VBLO VBRN VSINK VTR to both cores, VBUF to buffer I, VBUFQ to buffer Q
+
+ [ ] drawn and extracted as in the single mixer; the pair's own floor plan is not drawn, and estimated wire
+     loads for the two cores mirrored about the RF gate axis stand between the blocks
+```
+
+Both cores load one RF gate node, so the termination and two PMOS coupling branches present about 152 ohm in place of 200, and the RF match is recomputed for it (12.6 nH and 0.85 pF in place of 15.2 nH and 1.0 pF).
+fd_bias has a second buffer reference leg with its own filter, VBUFQ, so each buffer's gates settle from their own source; the single mixer ties both legs to its one buffer.
+
+The pair's rows are the project's own, in signoff/field_doubler_iq.toml, with the limits of the plan's budget table for the pair written before the pair was first run.
+The pair's whole sign-off is the recorded run `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a `signoff run signoff/field_doubler_iq.toml` on the sources of the commit that brings the pair, which ended in SIGNOFF PASS: every row below holds at every corner, and the planted fault of exchanged LO ports is caught by the signed phase (-90.19 degrees against 88 to 92).
+Every figure is from the drawn blocks extracted with merged fingers inside the schematic pair top with its estimated wire loads and the lumped matches; mismatch rows are the worst of 12 fixed-seed samples at each corner.
+The table is written by scripts/datasheet_table.py from that run's values.
+
+<!-- pair table, written by scripts/datasheet_table.py -->
+| row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| startup | iq_startup | at most 5 | 2.68 | 3.86 | 1.48 | 1.48 | 3.86 | us | extracted blocks, schematic top with wire loads |
+| input_p1db_i | iq_p1db | at least -18 | -14 | -14 | -14 | -14 | -14 | dBm | extracted blocks, schematic top with wire loads |
+| input_p1db_q | iq_p1db | at least -18 | -14 | -14.34 | -14 | -14.34 | -14 | dBm | extracted blocks, schematic top with wire loads |
+| conversion_gain_i | iq | at least 4 | 10.37 | 12.61 | 8.024 | 8.024 | 12.82 | dB | extracted blocks, schematic top with wire loads |
+| conversion_gain_q | iq | at least 4 | 10.38 | 12.6 | 8.031 | 8.031 | 12.81 | dB | extracted blocks, schematic top with wire loads |
+| gain_imbalance | iq | at most 0.7 | 0.0643 | 0.0565 | 0.0764 | 0.001 | 0.0764 | dB | extracted blocks, schematic top with wire loads |
+| quadrature_phase | iq | at most 2 | 0.4879 | 0.3343 | 0.665 | 0.0128 | 0.665 | deg | extracted blocks, schematic top with wire loads |
+| signed_phase | iq | at least 88, at most 92 | 90.19 |  |  | 90.19 | 90.19 | deg | extracted blocks, schematic top with wire loads |
+| image_rejection | iq | at least 25 | 47.37 | 48.43 | 44.65 | 44.65 | 69.87 | dB | extracted blocks, schematic top with wire loads |
+| lo2_leakage | iq | at most -35 | -49.22 |  |  | -51.02 | -49.22 | dBm | extracted blocks, schematic top with wire loads |
+| power | iq | at most 3.2 | 2.712 |  |  | 2.304 | 2.712 | mW | extracted blocks, schematic top with wire loads |
+| cm_stability_i | iq_cmloop | at least 45 | 78.62 | 77.7 | 90.69 | 77.7 | 90.69 | deg | extracted blocks, schematic top with wire loads |
+| cm_stability_q | iq_cmloop | at least 45 | 78.61 | 77.69 | 90.68 | 77.69 | 90.68 | deg | extracted blocks, schematic top with wire loads |
+<!-- end of pair table -->
+
+Compression is a lower bound of -14 dBm, the bench's highest level, wherever neither channel falls by 1 dB there (all but Q at slow_cold).
+Start-up is set by the I buffer's gates at tt and slow_cold (the Q buffer's settle at the same time) and by the supply current at fast_hot.
+The recorded iq run with a 1.6 to 2.4 us window reads the phase 0.09 degree and the gains 0.05 dB above the 400 to 600 ns window of the rows (runs/iq_window_tt.txt), and the Q LO inductors at plus and minus 1% move the phase by +1.10 and -1.10 degrees (runs/iq_lo_inductor_tt.txt), so the datasheet asks for the Q inductors within 1% of the I ones.
+The pair's own floor plan and its production test are not built (signoff/pending).
 
 ## Layout
 
@@ -115,13 +164,13 @@ In the run of commit 142cb2e every block showed no DRC error and an LVS match, a
 | block | size | area (um2) | matching |
 |---|---|---|---|
 | fd_core | 184.6 um by 75.0 um | 13845 | LO pair D ABBA ABBA D and RF NMOS pair D ABBA ABBA ABBA D in their own p-tap rings, RF PMOS pair D ABBA ABBA ABBA D in one n-well, resistors D ABBA D, MIMs in mirrored pairs, COM one Metal4 strap on the axis |
-| fd_bias | 146.4 um by 99.1 um | 14502 | the five PMOS mirror devices as one common-centroid array of 148 unit fingers in one n-well, each replica beside its resistors, resistor groups with dummies |
+| fd_bias | 148.8 um by 99.1 um | 14745 | the six PMOS mirror devices as one common-centroid array of 153 unit fingers in one n-well, each replica beside its resistors, resistor groups with dummies |
 | fd_input_rf | 132.4 um by 61.2 um | 8103 | bias resistors interleaved between dummies, terminations and MIMs mirrored, the BIAS_OFF gate on the axis |
 | fd_input_lo | 132.4 um by 61.2 um | 8103 | as fd_input_rf, with its own lengths |
 | fd_ifbuf | 121.8 um by 37.7 um | 4597 | followers D A BB AA BB AA BB AA BB AA BB A D, sinks D ABBA ABBA ABBA ABBA ABBA ABBA D, MIMs and rhigh mirrored |
 | fd_testsw | 76.1 um by 40.1 um | 3053 | P and N taps of each pair mirrored about the axis, the gating logic in the middle |
 | fd_trim | 19.2 um by 51.2 um | 980 | legs D B0 T1A T0 T1B B1 D in one row, all in the same orientation, the shift resistor at the end |
-| all drawn blocks | | 53183 | sum of the blocks, before placement |
+| all drawn blocks | | 53426 | sum of the blocks, before placement |
 
 Every port, and every inner net that a bench probes, is labelled on metal in each block's top cell, and every MIM is written top plate first in its schematic exactly as drawn.
 Two faults are planted in layout scripts: one LO finger group of fd_core on LOGN, and the TRIM0 leg of fd_trim on the TRIM1 track, both caught by LVS.
@@ -146,6 +195,9 @@ On a fresh machine `make test` installs pytest when it is missing, and .ci/run i
 | `make crossings` | the block benches at the crossings, drawn blocks extracted, recorded in runs/crossings.txt |
 | `make psrr_frequencies`, `make psrr_shares`, `make psrr_sensitivity` | the recorded supply rejection runs |
 | `make BENCH CORNER=slow_cold` | one bench at one corner |
+| `make iq`, `make iq_p1db`, `make iq_cmloop`, `make iq_startup` | one bench of the I/Q pair at one corner (`CORNER=`) |
+| `make iq_signoff` | the I/Q pair's whole sign-off, recorded in runs/field_doubler_iq_signoff.txt (13 min 45 s on 8 cores, not in CI) |
+| `make iq_window`, `make iq_lo_inductor` | the pair's recorded runs with a later window and with the Q LO inductors at plus and minus 1% |
 | `make model`, `make ctrl_tb`, `make ctrl_flow` | the model bench, the controller's testbench and its OpenROAD flow |
 | `make plots` | the datasheet's curves from the recorded runs and the layout pictures (installs matplotlib when missing) |
 | `make runs` | the recorded one-off runs in runs/ |

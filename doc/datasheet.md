@@ -138,7 +138,7 @@ The LO tap load and the VBLO figures are from earlier runs on the schematic, bef
 
 - Each LO gate is loaded at 905 MHz by its test-bus tap, about 17 kohm at tt and 15.5 kohm at fast_hot, against a block budget of 20 kohm. The tap is kept at that value so that the LO gate read error stays under 1 mV (doc/notes/fd_testsw-read-error.rst).
 - The IF buffer's own gain row holds at the three CI corners, but gives -3.56 dB against -3.5 dB at the crossing fast_hot_low_supply (ff, 1.08 V, 85 C), and the LOGP test tap reads 1.05 mV against 1 mV at fast_hot_slow_passives (runs/crossings.txt, doc/notes/crossings-drawn-blocks.rst). Both stand in signoff/pending.
-- The supply rejection meets the specification's 30 dB at every corner but misses the 36 dB budget at slow_cold (32.9 dB at 2 MHz), and at 4 MHz at fast_hot (35.8 dB, runs/psrr_frequencies.txt).
+- The supply rejection meets the specification's 30 dB at every corner but misses the 36 dB budget at slow_cold (34.2 dB at 2 MHz, 35.2 and 34.8 dB at 1 and 4 MHz), and at 4 MHz at fast_hot (34.1 dB, runs/psrr_frequencies.txt).
 - VBLO follows the LO replica within about 20 mV over the corners (0.420 V at slow_cold against 0.44 V, 0.280 V at fast_hot against 0.26 V, blk_bias through signoff sim), because the rppd drop moves with the sheet resistance corner.
 
 ## Area and power
@@ -146,13 +146,13 @@ The LO tap load and the VBLO figures are from earlier runs on the schematic, bef
 | block | size | area | source |
 |---|---|---|---|
 | fd_core | 184.6 um by 75.0 um | 13845 um2 | fd_core.toml |
-| fd_bias | 146.4 um by 99.1 um | 14502 um2 | fd_bias.toml |
+| fd_bias | 148.8 um by 99.1 um | 14745 um2 | fd_bias.toml |
 | fd_input_rf | 132.4 um by 61.2 um | 8103 um2 | fd_input_rf.toml |
 | fd_input_lo | 132.4 um by 61.2 um | 8103 um2 | fd_input_lo.toml |
 | fd_ifbuf | 121.8 um by 37.7 um | 4597 um2 | fd_ifbuf.toml |
 | fd_testsw | 76.1 um by 40.1 um | 3053 um2 | fd_testsw.toml |
 | fd_trim | 19.2 um by 51.2 um | 980 um2 | fd_trim.toml |
-| all drawn blocks | | 53183 um2 | sum, before placement and the wires between blocks |
+| all drawn blocks | | 53426 um2 | sum, before placement and the wires between blocks |
 
 Areas are the signoff figures BLOCK.area_um2 of the run of commit 142cb2e. The lumped matches (four inductors and their shunt MIMs) are not drawn.
 
@@ -234,6 +234,73 @@ The frame is taken at the first rising edge that samples SEN low.
 
 A frame of another length or with a wrong sync returns the controller to IDLE, through the same all-off gap.
 The reset is asynchronous and active low, and its release is synchronised to the clock.
+
+## I/Q pair
+
+fd_iq (cells/fd_iq.spice) is an I/Q downconverter from two field-doubler cores on one RF port.
+Each core mixes with the second harmonic of its own LO, so LOQ driven 45 degrees after LOI at 450 MHz puts the Q channel 90 degrees ahead of I at the 5 MHz IF, and each degree of phase error between the LO sources is two degrees between the channels.
+One fd_bias feeds both cores, one trim code sets both trim blocks, and each core has its own LO gate bias, IF buffer and test switch.
+The pair's own floor plan is not drawn: its figures are from the drawn blocks extracted, with estimated wire loads between them for the two cores mirrored about the RF gate axis.
+
+### Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| RFP, RFN | in | RF port, 50 ohm a leg, AC-coupled source, into both cores |
+| LOIP, LOIN | in | I core's LO port, 50 ohm a leg, 0 dBm differential, AC-coupled source |
+| LOQP, LOQN | in | Q core's LO port, as LOIP and LOIN, 45 degrees after LOI |
+| IFIP, IFIN | out | I channel IF into 2 kohm and 2 pF differential |
+| IFQP, IFQN | out | Q channel IF into 2 kohm and 2 pF differential |
+| IBIAS | in | 10 uA reference current, one for the pair |
+| TRIM0, TRIM1 | in | static trim code for both cores, code 01 |
+| TEST_EN, SNS_LO, SNS_RF, BIAS_OFF_IN, RD_IF | in | test controls, as the single mixer's, to both test switches |
+| ATBP, ATBN | inout | I core's analog test bus pair |
+| ATBQP, ATBQN | inout | Q core's analog test bus pair |
+
+### Operating conditions
+
+| quantity | value |
+|---|---|
+| supply, temperature, RF, reference, trim | as the single mixer |
+| LO | two 450 MHz sources of 0 dBm differential each, 50 ohm a leg, AC-coupled, LOQ 45 degrees after LOI |
+| LO inductor matching | the two Q LO match inductors within 1% of the I ones |
+| IF | 5 MHz into 2 kohm and 2 pF differential on each channel |
+
+The RF match is recomputed for two cores on one gate node: each core's PMOS coupling branch (about 0.63 kohm at 905 MHz) sits beside the 293 ohm termination, so the gates present about 152 ohm, matched by 12.6 nH and 0.85 pF (single mixer 15.2 nH and 1.0 pF). While it was chosen, inductors from 11.5 to 13.7 nH and shunts from 0.7 to 1.0 pF moved both channels' gain by at most 0.05 dB on the schematic pair at tt, in runs that are not kept in runs/. The LO matches are the single mixer's, one for each core.
+
+The LO inductors set the quadrature: the Q inductors 1% above or below the I ones move the IF phase by +1.10 or -1.10 degrees on the nominal tt pair (runs/iq_lo_inductor_tt.txt, extracted blocks), about half of the 2 degree row. Device mismatch leaves the rest (the quadrature_phase row is the worst of 12 samples with matched inductors).
+
+### Figures
+
+The rows are the project's own, with the limits of the plan's budget table for the pair, in signoff/field_doubler_iq.toml.
+The figures are from `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a signoff run of that configuration on the sources of the commit that brings the pair, which ended in SIGNOFF PASS with the planted fault of exchanged LO ports caught (signed phase -90.19 degrees).
+Every block is drawn and extracted with merged fingers, inside the schematic pair top with its estimated wire loads and the lumped matches.
+Mismatch rows are the worst of 12 fixed-seed samples at each corner; the signed phase is the nominal tt pair.
+Compression is a lower bound of -14 dBm, the bench's highest level, wherever neither channel falls by 1 dB there (all but Q at slow_cold).
+Power at tt is 2.50 mW on the nominal pair and 2.30 to 2.71 mW over the 12 samples, with 0.447 mA in each core's stack (runs/iq_window_tt.txt).
+
+<!-- pair table, written by scripts/datasheet_table.py -->
+| row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| startup | iq_startup | at most 5 | 2.68 | 3.86 | 1.48 | 1.48 | 3.86 | us | extracted blocks, schematic top with wire loads |
+| input_p1db_i | iq_p1db | at least -18 | -14 | -14 | -14 | -14 | -14 | dBm | extracted blocks, schematic top with wire loads |
+| input_p1db_q | iq_p1db | at least -18 | -14 | -14.34 | -14 | -14.34 | -14 | dBm | extracted blocks, schematic top with wire loads |
+| conversion_gain_i | iq | at least 4 | 10.37 | 12.61 | 8.024 | 8.024 | 12.82 | dB | extracted blocks, schematic top with wire loads |
+| conversion_gain_q | iq | at least 4 | 10.38 | 12.6 | 8.031 | 8.031 | 12.81 | dB | extracted blocks, schematic top with wire loads |
+| gain_imbalance | iq | at most 0.7 | 0.0643 | 0.0565 | 0.0764 | 0.001 | 0.0764 | dB | extracted blocks, schematic top with wire loads |
+| quadrature_phase | iq | at most 2 | 0.4879 | 0.3343 | 0.665 | 0.0128 | 0.665 | deg | extracted blocks, schematic top with wire loads |
+| signed_phase | iq | at least 88, at most 92 | 90.19 |  |  | 90.19 | 90.19 | deg | extracted blocks, schematic top with wire loads |
+| image_rejection | iq | at least 25 | 47.37 | 48.43 | 44.65 | 44.65 | 69.87 | dB | extracted blocks, schematic top with wire loads |
+| lo2_leakage | iq | at most -35 | -49.22 |  |  | -51.02 | -49.22 | dBm | extracted blocks, schematic top with wire loads |
+| power | iq | at most 3.2 | 2.712 |  |  | 2.304 | 2.712 | mW | extracted blocks, schematic top with wire loads |
+| cm_stability_i | iq_cmloop | at least 45 | 78.62 | 77.7 | 90.69 | 77.7 | 90.69 | deg | extracted blocks, schematic top with wire loads |
+| cm_stability_q | iq_cmloop | at least 45 | 78.61 | 77.69 | 90.68 | 77.69 | 90.68 | deg | extracted blocks, schematic top with wire loads |
+<!-- end of pair table -->
+
+### Not built for the pair
+
+The pair's own floor plan and its extraction, and its production test with its own constant and a prediction row at every corner and both passive crossings (the single mixer's formula over-predicts each core of the pair by about 1 dB, since its gate resistance is 152 ohm in place of 200), are not built, and signoff/pending lists them.
 
 ## Model
 
