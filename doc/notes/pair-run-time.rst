@@ -27,7 +27,8 @@ Fix
 - ngspice's KLU solver (`options = "klu"` in the pair's configuration and in field_doubler.toml). On one 100 ns run
   the factor time fell from 11.5 s to 0.95 s with the same 6618 iterations, and two tt samples of iq gave the same
   figures to four digits in 86 s of CPU a sample against 170 s. The noise bench keeps the sparse solver, since ngspice
-  has no noise analysis with KLU; the start-up run gained little (17 min 6 s).
+  has no noise analysis with KLU; the start-up run gained little (17 min 6 s). On the single mixer at tt, side by side,
+  conv took 56 s against 85 s and startup 274 s against 281 s, with the same figures.
 - The ratio figures run at reltol 1e-3 and a 50 ps step. On the two tt samples against 1e-4 and 20 ps, the gain
   imbalance moved by at most 0.001 dB, the phase by 0.003 degree and the image rejection by 0.08 dB; the gains moved
   by 0.07 dB and the leakage by 0.26 dB, against rows with more than 6 dB and 13 dB of margin. reltol 1e-3 at 20 ps

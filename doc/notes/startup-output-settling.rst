@@ -21,3 +21,4 @@ Fix
 - 5 mV at the gates moves the buffer's 5 MHz gain by about 0.0015 dB (blk_ifbuf, gain_shift_5mv_db), because the sinks set the follower current, so the band holds the output level.
 
 With every block extracted the output settles in 2.26 / 3.54 / 0.93 us (tt / slow_cold / fast_hot, run of commit 142cb2e), with buffer_gates the last output node.
+With the I/Q pair's second buffer reference leg tied to the same VBUF, two replica legs charge it, and the output settles in 2.01 / 3.14 / 0.64 us (CI run of commit 3d5351a).

@@ -34,7 +34,7 @@ A DC test mode lets a production tester with DC instruments predict the conversi
 
 ## Results
 
-All figures below come from one run of `env HOME= CI=true bash .ci/run` in a clean clone of commit 142cb2e, the last commit that changes a circuit, layout script or bench.
+All figures below come from one run of `env HOME= CI=true bash .ci/run` in a clean clone of commit 3d5351a, which brings the I/Q pair and the second buffer reference leg of fd_bias.
 Every on-chip block was drawn, checked and extracted (capacitance only) in that run, and the benches of signoff/field_doubler.toml simulate each block's extraction with its parallel fingers merged (build/layout/BLOCK_merged.spice), inside the schematic top with its estimated wire loads and the lumped matches.
 Corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
 Mismatch rows take the worst of 12 fixed-seed samples.
@@ -44,14 +44,14 @@ signoff words its rows as met "on the schematic", because the top and the matche
 |---|---|---|---|---|---|
 | conversion gain, RF available voltage to IF at the load (dB) | conv | at least 4 | 11.3 | 13.6 | 8.9 |
 | IF tone frequency (MHz) | conv | 4.9 to 5.1 | 4.997 | 4.999 | 4.995 |
-| power with 0 dBm LO, IBIAS included (mW) | conv | at most 2.6 | 1.43 | | |
-| input 1 dB compression (dBm) | p1db | at least -18 | -14.0 | -15.2 | -14.0 |
+| power with 0 dBm LO, IBIAS included (mW) | conv | at most 2.6 | 1.446 | | |
+| input 1 dB compression (dBm) | p1db | at least -18 | -14.0 | -15.1 | -14.0 |
 | largest gate voltage across a core device (V) | p1db | at most 1.2 | 0.79 | 0.87 | 0.71 |
-| supply rejection at 2 MHz, worst of 12 samples (dB) | psrr | at least 30 | 38.3 | 32.9 | 40.3 |
-| 2f_LO power into the RF source, worst of 12 samples (dBm) | leak | at most -35 | -51.7 | | |
-| CM loop phase margin, least of LO rest and crest (deg) | cmloop | at least 45 | 78.6 | 77.7 | 90.7 |
-| start-up settling after VDD at 90% (us) | startup | at most 5 | 1.54 | 2.24 | 1.01 |
-| DC test prediction error, controller in d_cosim (dB) | prodtest | at most 1.5 | 0.17 | 0.63 | 0.25 |
+| supply rejection at 2 MHz, worst of 12 samples (dB) | psrr | at least 30 | 39.2 | 34.2 | 40.1 |
+| 2f_LO power into the RF source, worst of 12 samples (dBm) | leak | at most -35 | -51.2 | | |
+| CM loop phase margin, least of LO rest and crest (deg) | cmloop | at least 45 | 78.7 | 77.7 | 90.7 |
+| start-up settling after VDD at 90% (us) | startup | at most 5 | 1.53 | 2.18 | 1.03 |
+| DC test prediction error, controller in d_cosim (dB) | prodtest | at most 1.5 | 0.18 | 0.64 | 0.24 |
 | DSB noise figure, estimate from .noise (dB) | noise | stretch, at most 14 | 19.1 | 18.1 | 20.4 |
 | drawn core alone, IF tone frequency (MHz), fd_core.toml | core | 4.9 to 5.1 | 4.982 | 4.990 | 4.984 |
 
@@ -61,11 +61,11 @@ The project's own rows, with limits from the plan's budgets written before each 
 |---|---|---|---|---|---|
 | least PMOS source-drain voltage at -14 dBm (V) | p1db | at least 0.12 | 0.161 | 0.154 | 0.156 |
 | conversion gain with the LO at -3 dBm (dB) | lo_range | at least 4 | 8.1 | 10.3 | 6.2 |
-| conversion gain with the LO at +3 dBm (dB) | lo_range | at least 4 | 12.5 | 14.3 | 10.2 |
+| conversion gain with the LO at +3 dBm (dB) | lo_range | at least 4 | 12.6 | 14.4 | 10.3 |
 | largest gate voltage with the LO at +3 dBm (V) | lo_range | at most 1.2 | 0.97 | 1.05 | 0.88 |
-| IF output operating point settled within 5 mV (us) | startup | at most 5 | 2.26 | 3.54 | 0.93 |
-| power at tt (mW) | conv | at most 1.45 | 1.43 | | |
-| supply rejection at 2 MHz against the 36 dB budget (dB) | psrr | at least 36 | 38.3 | **32.9, missed** | 40.3 |
+| IF output operating point settled within 5 mV (us) | startup | at most 5 | 2.01 | 3.14 | 0.64 |
+| power at tt (mW) | conv | at most 1.45 | 1.446 | | |
+| supply rejection at 2 MHz against the 36 dB budget (dB) | psrr | at least 36 | 39.2 | **34.2, missed** | 40.1 |
 | RF termination at 905 MHz (ohm), fd_input_rf.toml | input_rf | 245 to 350 | 297 | 323 | 271 |
 | LO termination at 450 MHz (ohm), fd_input_lo.toml | input_lo | 210 to 265 | 237 | 257 | 217 |
 | trim shift at code 01 (V), fd_trim.toml | blk_trim | 0.11 to 0.2 | 0.151 | 0.159 | 0.142 |
@@ -80,7 +80,7 @@ The specification's own 30 dB row holds at every corner.
 
 | figure | bench | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| model against transistor conversion gain (dB) | model | at most 1 | 0.20 | 0.08 | 0.10 | model, parameters from the extracted blocks |
+| model against transistor conversion gain (dB) | model | at most 1 | 0.19 | 0.07 | 0.09 | model, parameters from the extracted blocks |
 | two-tone input intercept of the model (dBm) | model | stretch, at least -6 | -2.8 | -4.0 | 0.0 | model |
 | controller testbench failures | ctrl_tb | 0 | 0 | | | RTL and model in Icarus |
 | controller outputs unknown after reset | ctrl_tb | 0 | 0 | | | RTL in Icarus |
@@ -88,9 +88,9 @@ The specification's own 30 dB row holds at every corner.
 | detailed-route violations | ctrl_flow | 0 | 0 | | | routed netlist, OpenROAD |
 
 The datasheet is doc/datasheet.md.
-The whole run of commit 142cb2e took 28 minutes 5 s on 8 cores: the seven block configurations about 5 minutes together, the spec check of field_doubler.toml 1244 s and its faults 191 s.
-Two earlier clean-clone runs of the same sources, before they were committed, gave the same value for every row and took 23 minutes 28 s and 21 minutes 1 s (spec check 1078 s and 927 s).
-The CI run of commit d033498, with fd_core alone drawn, had taken 30 minutes 41 s, of which the spec check 1552 s.
+The whole run of commit 3d5351a took 21 minutes 41 s on 8 cores: the layouts, unit tests, rules and the seven block configurations about 5 minutes together, the spec check of field_doubler.toml 952 s and its faults 128 s.
+The I/Q pair's share of it is its measurement tests among the unit tests, a few seconds: its configuration is not in CI, because its whole sign-off, `make iq_signoff`, took 13 minutes 45 s on 8 cores on the same sources (runs/field_doubler_iq_signoff.txt) and would bring CI to about 35 minutes (doc/notes/pair-run-time.rst).
+Every bench of field_doubler.toml but noise runs with ngspice's KLU solver since commit 3d5351a; the clean-clone runs before it, with the sparse solver, took 28 minutes 5 s (commit 142cb2e, spec check 1244 s) and 32 minutes 14 s (commit 0750bd3, spec check 1450 s, on a machine shared for part of the run).
 The merged netlists of the new blocks hold 6 to 63 devices each, and no bench was timed on Magic's finger-by-finger extraction of them.
 
 ### Recorded runs
@@ -126,8 +126,8 @@ Since the core mixes with 2f_LO, LOQ driven 45 degrees after LOI puts the Q chan
 Both cores load one RF gate node, so the termination and two PMOS coupling branches present about 152 ohm in place of 200, and the RF match is recomputed for it (12.6 nH and 0.85 pF in place of 15.2 nH and 1.0 pF).
 fd_bias has a second buffer reference leg with its own filter, VBUFQ, so each buffer's gates settle from their own source; the single mixer ties both legs to its one buffer.
 
-The pair's rows are the project's own, in signoff/field_doubler_iq.toml, with the limits of the plan's budget table for the pair written before the pair was first run.
-The pair's whole sign-off is the recorded run `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a `signoff run signoff/field_doubler_iq.toml` on the sources of the commit that brings the pair, which ended in SIGNOFF PASS: every row below holds at every corner, and the planted fault of exchanged LO ports is caught by the signed phase (-90.19 degrees against 88 to 92).
+The pair's rows are the project's own, in signoff/field_doubler_iq.toml, with the limits of the plan's budget table for the pair written before the pair was first run; signed_phase, added so that the planted fault costs one run in place of 36, takes the 2 degree budget of quadrature_phase.
+The pair's whole sign-off is the recorded run `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a `signoff run signoff/field_doubler_iq.toml` made on the tree that became commit 3d5351a (which changed after the run only in documents, records, the Makefile, the pending list and the form of one post step, whose output on that run's loop records is the same), and it ended in SIGNOFF PASS: every row below holds at every corner, and the planted fault of exchanged LO ports is caught by the signed phase (-90.19 degrees against 88 to 92).
 Every figure is from the drawn blocks extracted with merged fingers inside the schematic pair top with its estimated wire loads and the lumped matches; mismatch rows are the worst of 12 fixed-seed samples at each corner.
 The table is written by scripts/datasheet_table.py from that run's values.
 
@@ -159,7 +159,7 @@ The pair's own floor plan and its production test are not built (signoff/pending
 ![Every drawn block](doc/drawn_blocks.png)
 
 Every on-chip block is drawn by its own Magic Tcl script in layout/ from the kit's device generators (layout/draw.tcl holds the drawing procedures they share), checked by `signoff run signoff/BLOCK.toml` (the kit's DRC deck and LVS), extracted with capacitance only, and measured by layout/check_rules.py for LU.b and the wide-metal spacing rules.
-In the run of commit 142cb2e every block showed no DRC error and an LVS match, and check_rules.py found no violation, with the farthest N+ at most 6.9 um from a substrate tie.
+In the run of commit 3d5351a every block showed no DRC error and an LVS match, and check_rules.py found no violation, with the farthest N+ at most 6.9 um from a substrate tie.
 
 | block | size | area (um2) | matching |
 |---|---|---|---|

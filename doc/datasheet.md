@@ -63,39 +63,39 @@ The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case pass
 Transistor figures come from every on-chip block drawn and extracted with its parallel fingers merged (fd_core, fd_input_rf, fd_input_lo, fd_trim, fd_ifbuf, fd_bias and fd_testsw), inside the schematic top with its estimated wire loads between the blocks and the lumped matches.
 The tables after the first hold each drawn block's own row, from its block bench on the extracted block alone.
 
-The tables are written by scripts/datasheet_table.py from the values of one run of `env HOME= CI=true bash .ci/run` on a clean clone of commit 142cb2e.
+The tables are written by scripts/datasheet_table.py from the values of one run of `env HOME= CI=true bash .ci/run` on a clean clone of commit 3d5351a.
 Its verdicts were SIGNOFF PASS for every block configuration and SIGNOFF OPEN for field_doubler.toml, open only for the project's supply_rejection_budget row, which misses at slow_cold and is listed in signoff/pending.
-The commits after 142cb2e change no circuit, layout script or bench.
+The commits after 3d5351a change no circuit, layout script or bench.
 
 <!-- figures table, written by scripts/datasheet_table.py -->
 | row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion_gain | conv | at least 4 | 11.32 | 13.63 | 8.923 | 8.923 | 13.63 | dB | extracted blocks, schematic top with wire loads |
-| input_p1db | p1db | at least -18 | -14 | -15.24 | -14.04 | -15.24 | -14 | dBm | extracted blocks, schematic top with wire loads |
-| supply_rejection | psrr | at least 30 | 38.26 | 32.94 | 40.31 | 32.94 | 69.6 | dB | extracted blocks, schematic top with wire loads |
-| lo2_leakage | leak | at most -35 | -51.69 |  |  | -53.1 | -51.69 | dBm | extracted blocks, schematic top with wire loads |
-| power | conv | at most 2.6 | 1.429 |  |  | 1.429 | 1.429 | mW | extracted blocks, schematic top with wire loads |
+| conversion_gain | conv | at least 4 | 11.33 | 13.64 | 8.939 | 8.939 | 13.64 | dB | extracted blocks, schematic top with wire loads |
+| input_p1db | p1db | at least -18 | -14 | -15.1 | -14 | -15.1 | -14 | dBm | extracted blocks, schematic top with wire loads |
+| supply_rejection | psrr | at least 30 | 39.16 | 34.25 | 40.07 | 34.25 | 69.61 | dB | extracted blocks, schematic top with wire loads |
+| lo2_leakage | leak | at most -35 | -51.24 |  |  | -53.54 | -51.24 | dBm | extracted blocks, schematic top with wire loads |
+| power | conv | at most 2.6 | 1.446 |  |  | 1.446 | 1.446 | mW | extracted blocks, schematic top with wire loads |
 | port_gate_stress | p1db | at most 1.2 | 0.7867 | 0.8684 | 0.7052 | 0.7052 | 0.8684 | V | extracted blocks, schematic top with wire loads |
 | function_tt | conv | at least 4.9, at most 5.1 | 4.997 |  |  | 4.997 | 4.997 | MHz | extracted blocks, schematic top with wire loads |
 | function | conv | at least 4.9, at most 5.1 | 4.997 | 4.999 | 4.995 | 4.995 | 4.999 | MHz | extracted blocks, schematic top with wire loads |
-| cm_stability | cmloop | at least 45 | 78.59 | 77.69 | 90.69 | 77.69 | 90.69 | deg | extracted blocks, schematic top with wire loads |
-| startup | startup | at most 5 | 1.54 | 2.24 | 1.01 | 1.01 | 2.24 | us | extracted blocks, schematic top with wire loads |
-| prodtest_accuracy | prodtest | at most 1.5 | 0.1726 | 0.63 | 0.2528 | 0.1726 | 0.63 | dB | extracted blocks, schematic top with wire loads |
-| model_agreement | model | at most 1 | 0.1982 | 0.0807 | 0.1047 | 0.0807 | 0.1982 | dB | model, parameters from the extracted blocks |
+| cm_stability | cmloop | at least 45 | 78.66 | 77.7 | 90.69 | 77.7 | 90.69 | deg | extracted blocks, schematic top with wire loads |
+| startup | startup | at most 5 | 1.53 | 2.18 | 1.03 | 1.03 | 2.18 | us | extracted blocks, schematic top with wire loads |
+| prodtest_accuracy | prodtest | at most 1.5 | 0.1841 | 0.6351 | 0.2369 | 0.1841 | 0.6351 | dB | extracted blocks, schematic top with wire loads |
+| model_agreement | model | at most 1 | 0.1863 | 0.0746 | 0.0889 | 0.0746 | 0.1863 | dB | model, parameters from the extracted blocks |
 | model_iip3 | model | at least -6 (stretch) | -2.836 | -4.037 | -0.002 | -4.037 | -0.002 | dBm | model, parameters from the extracted blocks |
-| noise_figure | noise | at most 14 (stretch) | 19.11 | 18.11 | 20.38 | 18.11 | 20.38 | dB | extracted blocks, schematic top with wire loads |
+| noise_figure | noise | at most 14 (stretch) | 19.1 | 18.11 | 20.36 | 18.11 | 20.36 | dB | extracted blocks, schematic top with wire loads |
 | ctrl_bench | ctrl_tb | at most 0 | 0 |  |  | 0 | 0 |  | RTL and model in Icarus |
 | ctrl_reset | ctrl_tb | at most 0 | 0 |  |  | 0 | 0 |  | RTL and model in Icarus |
 | ctrl_setup_slack | ctrl_flow | at least 0 | 13.15 |  |  | 13.15 | 13.15 | ns | routed netlist, OpenROAD |
 | ctrl_hold_slack | ctrl_flow | at least 0 | 0.1215 |  |  | 0.1215 | 0.1215 | ns | routed netlist, OpenROAD |
 | ctrl_route | ctrl_flow | at most 0 | 0 |  |  | 0 | 0 |  | routed netlist, OpenROAD |
-| trim_pmos_headroom | p1db | at least 0.12 | 0.1612 | 0.1544 | 0.1556 | 0.1544 | 0.1612 | V | extracted blocks, schematic top with wire loads |
-| lo_range_gain_low | lo_range | at least 4 | 8.135 | 10.29 | 6.195 | 6.195 | 10.29 | dB | extracted blocks, schematic top with wire loads |
-| lo_range_gain_high | lo_range | at least 4 | 12.53 | 14.35 | 10.23 | 10.23 | 14.35 | dB | extracted blocks, schematic top with wire loads |
-| lo_range_gate_stress | lo_range | at most 1.2 | 0.9671 | 1.053 | 0.8807 | 0.8807 | 1.053 | V | extracted blocks, schematic top with wire loads |
-| startup_output | startup | at most 5 | 2.26 | 3.54 | 0.93 | 0.93 | 3.54 | us | extracted blocks, schematic top with wire loads |
-| power_budget | conv | at most 1.45 | 1.429 |  |  | 1.429 | 1.429 | mW | extracted blocks, schematic top with wire loads |
-| supply_rejection_budget | psrr | at least 36 | 38.26 | 32.94 | 40.31 | 32.94 | 69.6 | dB | extracted blocks, schematic top with wire loads |
+| trim_pmos_headroom | p1db | at least 0.12 | 0.1612 | 0.1543 | 0.1556 | 0.1543 | 0.1612 | V | extracted blocks, schematic top with wire loads |
+| lo_range_gain_low | lo_range | at least 4 | 8.141 | 10.29 | 6.204 | 6.204 | 10.29 | dB | extracted blocks, schematic top with wire loads |
+| lo_range_gain_high | lo_range | at least 4 | 12.55 | 14.36 | 10.25 | 10.25 | 14.36 | dB | extracted blocks, schematic top with wire loads |
+| lo_range_gate_stress | lo_range | at most 1.2 | 0.967 | 1.053 | 0.8807 | 0.8807 | 1.053 | V | extracted blocks, schematic top with wire loads |
+| startup_output | startup | at most 5 | 2.01 | 3.14 | 0.64 | 0.64 | 3.14 | us | extracted blocks, schematic top with wire loads |
+| power_budget | conv | at most 1.45 | 1.446 |  |  | 1.446 | 1.446 | mW | extracted blocks, schematic top with wire loads |
+| supply_rejection_budget | psrr | at least 36 | 39.16 | 34.25 | 40.07 | 34.25 | 69.61 | dB | extracted blocks, schematic top with wire loads |
 
 | row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The commits after 142cb2e change no circuit, layout script or bench.
 The noise figure is an estimate from time-invariant .noise runs at six LO states, averaged over the LO period, and not a periodic noise analysis, which ngspice does not have.
 It misses its stretch row, and the four attempts to reach it are recorded in doc/notes/noise-pmos-flicker.rst.
 
-The model bench printed its supply coupling beside the transistor figure: 43.8 dB of rejection on the model at tt (rms mismatch factor) against 38.3 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -49.6 dBm on the model against -51.7 dBm for the worst transistor sample (both from the run of commit 142cb2e).
+The model bench printed its supply coupling beside the transistor figure: 43.8 dB of rejection on the model at tt (rms mismatch factor) against 39.2 dB for the worst of 12 transistor samples, and a 2f_LO leakage of -49.6 dBm on the model against -51.2 dBm for the worst transistor sample (both from the run of commit 3d5351a).
 
 ## Deviations from the block budgets
 
@@ -154,27 +154,27 @@ The LO tap load and the VBLO figures are from earlier runs on the schematic, bef
 | fd_trim | 19.2 um by 51.2 um | 980 um2 | fd_trim.toml |
 | all drawn blocks | | 53426 um2 | sum, before placement and the wires between blocks |
 
-Areas are the signoff figures BLOCK.area_um2 of the run of commit 142cb2e. The lumped matches (four inductors and their shunt MIMs) are not drawn.
+Areas are the signoff figures BLOCK.area_um2 of the run of commit 3d5351a. The lumped matches (four inductors and their shunt MIMs) are not drawn.
 
 ![Every drawn block](drawn_blocks.png)
 
 | quantity | value | source |
 |---|---|---|
-| power at tt, 0 dBm LO, IBIAS included | 1.43 mW | conv, run of commit 142cb2e, extracted blocks |
+| power at tt, 0 dBm LO, IBIAS included | 1.446 mW | conv, run of commit 3d5351a, extracted blocks |
 | core stack with the LO on | 0.449 mA | conv, same run |
-| IF followers, bias generators, trim bleed and IBIAS | 0.74 mA | 1.19 mA of supply current less the stack |
+| IF followers, bias generators, trim bleed and IBIAS | 0.76 mA | 1.21 mA of supply current less the stack |
 
-Of the remainder the two followers take 0.48 mA by design and the trim bleed about 30 uA with code 01 (the fd_trim bench), which leaves about 0.23 mA for the bias generators, scaled for start-up, and IBIAS (a difference, not a separate run).
+Of the remainder the two followers take 0.48 mA by design and the trim bleed about 30 uA with code 01 (the fd_trim bench), which leaves about 0.25 mA for the bias generators, scaled for start-up, with the second buffer reference leg that the I/Q pair uses, and IBIAS (a difference, not a separate run).
 
 ## LO range
 
 Every row of the specification and the gate rating hold with the LO from -3 to +3 dBm.
-The lo_range bench gives the conversion gain at both ends and the largest gate voltage of a core device at +3 dBm, at every corner (run of commit 142cb2e, extracted blocks):
+The lo_range bench gives the conversion gain at both ends and the largest gate voltage of a core device at +3 dBm, at every corner (run of commit 3d5351a, extracted blocks):
 
 | LO | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| conversion gain at -3 dBm (dB) | 8.14 | 10.29 | 6.19 |
-| conversion gain at +3 dBm (dB) | 12.53 | 14.35 | 10.23 |
+| conversion gain at -3 dBm (dB) | 8.14 | 10.29 | 6.20 |
+| conversion gain at +3 dBm (dB) | 12.55 | 14.36 | 10.25 |
 | largest gate voltage at +3 dBm (V) | 0.97 | 1.05 | 0.88 |
 
 Below -3 dBm the gain falls faster than 1 dB per dB of LO power (4.0 dB at -6 dBm), and above +3 dBm the LO gates near their 1.2 V rating: at +6 dBm they swing from -0.52 V to about 1.22 V at tt, past it (the LO gate mean and least level of runs/lo_power_tt.txt).
@@ -273,8 +273,8 @@ The LO inductors set the quadrature: the Q inductors 1% above or below the I one
 
 ### Figures
 
-The rows are the project's own, with the limits of the plan's budget table for the pair, in signoff/field_doubler_iq.toml.
-The figures are from `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a signoff run of that configuration on the sources of the commit that brings the pair, which ended in SIGNOFF PASS with the planted fault of exchanged LO ports caught (signed phase -90.19 degrees).
+The rows are the project's own, with the limits of the plan's budget table for the pair, in signoff/field_doubler_iq.toml; signed_phase takes the 2 degree budget of quadrature_phase.
+The figures are from `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a signoff run of that configuration made on the tree that became commit 3d5351a, which ended in SIGNOFF PASS with the planted fault of exchanged LO ports caught (signed phase -90.19 degrees).
 Every block is drawn and extracted with merged fingers, inside the schematic pair top with its estimated wire loads and the lumped matches.
 Mismatch rows are the worst of 12 fixed-seed samples at each corner; the signed phase is the nominal tt pair.
 Compression is a lower bound of -14 dBm, the bench's highest level, wherever neither channel falls by 1 dB there (all but Q at slow_cold).
