@@ -89,7 +89,8 @@ The specification's own 30 dB row holds at every corner.
 
 The datasheet is doc/datasheet.md.
 The whole run of commit 3d5351a took 21 minutes 41 s on 8 cores: the layouts, unit tests, rules and the seven block configurations about 5 minutes together, the spec check of field_doubler.toml 952 s and its faults 128 s.
-The I/Q pair's share of it is its measurement tests among the unit tests, a few seconds: its configuration is not in CI, because its whole sign-off, `make iq_signoff`, took 13 minutes 45 s on 8 cores on the same sources (runs/field_doubler_iq_signoff.txt) and would bring CI to about 35 minutes (doc/notes/pair-run-time.rst).
+A second clean-clone run, of commit 7205ad4, which changes only documents and comments after 3d5351a, gave the same value for every row in 18 minutes 34 s (spec check 777 s, faults 115 s).
+The I/Q pair's share of either is its measurement tests among the unit tests, a few seconds: its configuration is not in CI, because its whole sign-off, `make iq_signoff`, took 13 minutes 45 s on 8 cores on the same sources (runs/field_doubler_iq_signoff.txt) and would bring CI to 32 to 35 minutes (doc/notes/pair-run-time.rst).
 Every bench of field_doubler.toml but noise runs with ngspice's KLU solver since commit 3d5351a; the clean-clone runs before it, with the sparse solver, took 28 minutes 5 s (commit 142cb2e, spec check 1244 s) and 32 minutes 14 s (commit 0750bd3, spec check 1450 s, on a machine shared for part of the run).
 The merged netlists of the new blocks hold 6 to 63 devices each, and no bench was timed on Magic's finger-by-finger extraction of them.
 
