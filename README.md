@@ -14,6 +14,7 @@ A DC test mode lets a production tester with DC instruments predict the conversi
  LOP/LON --fd_match--+-- LOGP/LOGN ----=[ LO NMOS pair (drains at COM) ]
                 [fd_input_lo]
  IBIAS -- [fd_bias] -- VBLO VBRN VBUF VSINK VTR      XCM -- [fd_trim] -- TAP
+                       (VBUFQ, the I/Q pair's second buffer reference, tied to VBUF)
  TEST_EN and test controls -- [fd_testsw] -- ATBP/ATBN, BIAS_OFF
 
  [ ] drawn by its own script in layout/ and extracted: fd_core (the stack) and every block in brackets
@@ -31,6 +32,7 @@ A DC test mode lets a production tester with DC instruments predict the conversi
 | fd_bias | cells/fd_bias.spice | layout/fd_bias.tcl | threshold-referred VBLO, replica VBRN, buffer and trim references |
 | fd_testsw | cells/fd_testsw.spice | layout/fd_testsw.tcl | TEST_EN gating and T-switch taps onto the test bus |
 | field_doubler | cells/field_doubler.spice | schematic | the top, with estimated wire loads between the blocks |
+| fd_iq | cells/fd_iq.spice | schematic | the I/Q pair's top: two cores on one RF gate node with their own LO ports, trims, buffers and test switches, one bias generator |
 
 ## Results
 

@@ -21,6 +21,7 @@ A small SystemVerilog controller steps through the test states, and a timed real
  LOP/LON --fd_match--+-- LOGP/LOGN ----=[ LO NMOS pair (drains at COM) ]
                 [fd_input_lo]
  IBIAS -- [fd_bias] -- VBLO VBRN VBUF VSINK VTR      XCM -- [fd_trim] -- TAP
+                       (VBUFQ, the I/Q pair's second buffer reference, tied to VBUF)
  TEST_EN -- [fd_testsw] -- ATBP/ATBN, BIAS_OFF  <-- SNS_LO SNS_RF BIAS_OFF_IN RD_IF <-- fd_test_ctrl <-- SEN SDI, test clock
 
  [ ] drawn and extracted: fd_core (the stack in the middle) and every block in brackets; the matches are lumped models
