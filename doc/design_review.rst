@@ -120,7 +120,7 @@ Review of the plan beyond the specification
 
 The plan's section on margins, drawn blocks and an I/Q pair was reviewed the same way, against the landed circuit and its recorded runs.
 R19 to R23 concern the I/Q pair, cells/fd_iq.spice, whose rows are in signoff/field_doubler_iq.toml and whose whole sign-off is the recorded run `make iq_signoff` (runs/field_doubler_iq_signoff.txt).
-M1 to M4 are the margin cases found on the landed single mixer.
+M1 to M4 are the margin cases found on the landed single mixer, and D1 a case of its datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +176,8 @@ M1 to M4 are the margin cases found on the landed single mixer.
      - risks gain and the gate rating with a weak or strong LO
      - The datasheet states -3 to +3 dBm as the LO range.
      - the lo_range bench at every corner with its three project rows (gain at -3 and +3 dBm, gate stress at +3 dBm).
+   * - D1
+     - G read as DC voltage gain predicts 6 dB low; 100 pF source blocks put start-up past 5 us.
+     - risks users' test, start-up
+     - Datasheet defines G as prodtest does and names 20 pF blocks.
+     - prodtest and startup benches.

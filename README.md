@@ -52,7 +52,7 @@ signoff words its rows as met "on the schematic", because the top and the matche
 | supply rejection at 2 MHz, worst of 12 samples (dB) | psrr | at least 30 | 39.2 | 34.2 | 40.1 |
 | 2f_LO power into the RF source, worst of 12 samples (dBm) | leak | at most -35 | -51.2 | | |
 | CM loop phase margin, least of LO rest and crest (deg) | cmloop | at least 45 | 78.7 | 77.7 | 90.7 |
-| start-up settling after VDD at 90% (us) | startup | at most 5 | 1.53 | 2.18 | 1.03 |
+| start-up settling after VDD at 90% on a 1 us ramp, with 20 pF source blocks and the 10 uA reference flowing before the ramp (us) | startup | at most 5 | 1.53 | 2.18 | 1.03 |
 | DC test prediction error, controller in d_cosim (dB) | prodtest | at most 1.5 | 0.18 | 0.64 | 0.24 |
 | DSB noise figure, estimate from .noise (dB) | noise | stretch, at most 14 | 19.1 | 18.1 | 20.4 |
 | drawn core alone, IF tone frequency (MHz), fd_core.toml | core | 4.9 to 5.1 | 4.982 | 4.990 | 4.984 |

@@ -31,8 +31,8 @@ A small SystemVerilog controller steps through the test states, and a timed real
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, shared with the MCU's digital core |
-| RFP, RFN | in | RF port, 50 ohm a leg, AC-coupled source |
-| LOP, LON | in | LO port, 50 ohm a leg, 0 dBm differential, AC-coupled source |
+| RFP, RFN | in | RF port, 50 ohm a leg, AC-coupled by 20 pF on each pin |
+| LOP, LON | in | LO port, 50 ohm a leg, 0 dBm differential, AC-coupled by 20 pF on each pin |
 | IFP, IFN | out | IF output into 2 kohm and 2 pF differential |
 | IBIAS | in | 10 uA reference current, sunk by the block |
 | TRIM0, TRIM1 | in | static trim code, CMOS levels, code 01 (TRIM0 high) |
@@ -48,13 +48,14 @@ The controller's own pins are the 20 ns test clock, an active-low asynchronous r
 |---|---|
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
-| RF | 905 MHz, 50 ohm a leg, AC-coupled |
-| LO | 450 MHz, 0 dBm differential (-3 to +3 dBm), 50 ohm a leg, AC-coupled |
+| RF | 905 MHz, 50 ohm a leg, AC-coupled by 20 pF on each pin |
+| LO | 450 MHz, 0 dBm differential (-3 to +3 dBm), 50 ohm a leg, AC-coupled by 20 pF on each pin |
 | IF | 5 MHz into 2 kohm and 2 pF differential |
 | reference | 10 uA into IBIAS |
 | trim | code 01 at every corner, chosen at tt |
 
-The RF and LO pins are DC-connected to the gates through the match inductors, and the core sets their level, so every source must be AC-coupled.
+The RF and LO pins are DC-connected to the gates through the match inductors, and the core sets their level, so every source must be AC-coupled, by 20 pF on each pin.
+Larger blocks slow start-up, and with 100 pF on each pin the start-up row fails at every corner (the startup bench's measure with 100 pF blocks, every block extracted inside the top, in runs that are not kept in runs/).
 The inductors are lumped models with a Q of 8 and stay outside the drawn core.
 
 ## Figures
@@ -63,6 +64,7 @@ Every row of the specification is listed with its worst value at each corner (th
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives).
 Transistor figures come from every on-chip block drawn and extracted with its parallel fingers merged (fd_core, fd_input_rf, fd_input_lo, fd_trim, fd_ifbuf, fd_bias and fd_testsw), inside the schematic top with its estimated wire loads between the blocks and the lumped matches.
 The tables after the first hold each drawn block's own row, from its block bench on the extracted block alone.
+The startup and startup_output rows are timed after VDD at 90% on a 1 us ramp, with 20 pF source blocks and the 10 uA reference flowing before the ramp.
 
 The tables are written by scripts/datasheet_table.py from the values of one run of `env HOME= CI=true bash .ci/run` on a clean clone of commit 3d5351a.
 Its verdicts were SIGNOFF PASS for every block configuration and SIGNOFF OPEN for field_doubler.toml, open only for the project's supply_rejection_budget row, which misses at slow_cold and is listed in signoff/pending.
@@ -206,7 +208,7 @@ fd_test_ctrl applies each state with every switch open for 4 clock cycles before
 | IDLE | none | normal operation |
 | SENSE_LO | SNS_LO | reads the LO gate bias with the LO pins floating, then forces LOP alone 100 mV below it with LON released, and takes r = (V_ATBN - V_LOP) / I_LOP |
 | SENSE_RF | SNS_RF | reads the RF gate bias with the RF pins floating |
-| MEASURE | BIAS_OFF, RD_IF | forces the LO pins at the sensed bias and at both peaks, steps the RF pins by 20 mV differential both ways, and reads the IF shift |
+| MEASURE | BIAS_OFF, RD_IF | forces the LO pins at the sensed bias and at both peaks, forces the RF pins 10 mV either side of the sensed bias, +20 mV and then -20 mV differential, and reads the IF shift |
 
 The tester forces the pins at the sensed biases before MEASURE and releases them only after IDLE.
 TEST_EN low forces every control low, so the mixer starts in normal operation with no tester attached.
@@ -215,7 +217,7 @@ The formula is fixed for every part and corner:
 
 - r_ratio = r / 4.91 kohm, the nominal gate bias resistance at tt.
 - The LO peaks are forced at V_bias plus and minus 0.437 V times the square root of r_ratio, the LO amplitude at the gates for 0 dBm at tt.
-- G0, G1 and G2 are the differential IF shifts over the 20 mV RF step with the LO at the bias and at its two peaks.
+- G0, G1 and G2 are the differential IF reading with the RF pins at +20 mV differential (each pin 10 mV from the sensed RF bias) less the reading at -20 mV, divided by 20 mV, with the LO at the bias and at its two peaks. G is twice the DC voltage gain, and the constant -0.89 dB holds for this G alone.
 - curvature = (G1 + G2) / 2 - G0.
 - predicted gain (dB) = -0.89 + 20 log10(curvature / 4) + 10 log10(r_ratio).
 
@@ -248,8 +250,8 @@ The pair's own floor plan is not drawn: its figures are from the drawn blocks ex
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| RFP, RFN | in | RF port, 50 ohm a leg, AC-coupled source, into both cores |
-| LOIP, LOIN | in | I core's LO port, 50 ohm a leg, 0 dBm differential, AC-coupled source |
+| RFP, RFN | in | RF port, 50 ohm a leg, AC-coupled by 20 pF on each pin, into both cores |
+| LOIP, LOIN | in | I core's LO port, 50 ohm a leg, 0 dBm differential, AC-coupled by 20 pF on each pin |
 | LOQP, LOQN | in | Q core's LO port, as LOIP and LOIN, 45 degrees after LOI |
 | IFIP, IFIN | out | I channel IF into 2 kohm and 2 pF differential |
 | IFQP, IFQN | out | Q channel IF into 2 kohm and 2 pF differential |
@@ -264,7 +266,7 @@ The pair's own floor plan is not drawn: its figures are from the drawn blocks ex
 | quantity | value |
 |---|---|
 | supply, temperature, RF, reference, trim | as the single mixer |
-| LO | two 450 MHz sources of 0 dBm differential each, 50 ohm a leg, AC-coupled, LOQ 45 degrees after LOI |
+| LO | two 450 MHz sources of 0 dBm differential each, 50 ohm a leg, AC-coupled by 20 pF on each pin, LOQ 45 degrees after LOI |
 | LO inductor matching | the two Q LO match inductors within 1% of the I ones |
 | IF | 5 MHz into 2 kohm and 2 pF differential on each channel |
 
@@ -278,6 +280,7 @@ The rows are the project's own, with the limits of the plan's budget table for t
 The figures are from `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a signoff run of that configuration made on the tree that became commit 3d5351a, which ended in SIGNOFF PASS with the planted fault of exchanged LO ports caught (signed phase -90.19 degrees).
 Every block is drawn and extracted with merged fingers, inside the schematic pair top with its estimated wire loads and the lumped matches.
 Mismatch rows are the worst of 12 fixed-seed samples at each corner; the signed phase is the nominal tt pair.
+The startup row is timed as the single mixer's.
 Compression is a lower bound of -14 dBm, the bench's highest level, wherever neither channel falls by 1 dB there (all but Q at slow_cold).
 Power at tt is 2.50 mW on the nominal pair and 2.30 to 2.71 mW over the 12 samples, with 0.447 mA in each core's stack (runs/iq_window_tt.txt).
 
