@@ -2,9 +2,8 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/field_doubler.toml
 IQ_CONFIG := signoff/field_doubler_iq.toml
-# The I/Q pair's sign-off is a recorded run (make iq_signoff): its 47 runs took 13 min 45 s on 8 cores,
-# which beside the single mixer's would take CI well past its 30-minute aim.
-CONFIGS := $(filter-out %.limits.toml $(IQ_CONFIG),$(wildcard signoff/*.toml))
+# Every configuration in signoff/, the I/Q pair's included, is signed off by make test.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -165,8 +164,7 @@ runs/model_sweeps_tt.txt: scripts/model_sweeps.py runs/model_tt.txt model/*.sv
 	$(PYTHON) scripts/model_sweeps.py runs/model_tt.txt > $@
 
 # I/Q PAIR RECORDS
-# The pair's whole sign-off, every row at its corners and samples and the planted fault, with the table
-# and every sample's figures.
+# The pair's whole sign-off, as make test runs it, kept with the table and every sample's figures.
 .PHONY: iq_signoff
 iq_signoff: runs/field_doubler_iq_signoff.txt
 runs/field_doubler_iq_signoff.txt: $(IQ_CONFIG) benches/iq*.sp benches/include/iq_*.sp benches/measure.py cells/*.spice tests/faults/iq_*.patch $(DRAWN:%=build/layout/%_merged.spice)

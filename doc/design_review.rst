@@ -119,7 +119,7 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 The plan's section on margins, drawn blocks and an I/Q pair was reviewed the same way, against the landed circuit and its recorded runs.
-R19 to R23 concern the I/Q pair, cells/fd_iq.spice, whose rows are in signoff/field_doubler_iq.toml and whose whole sign-off is the recorded run `make iq_signoff` (runs/field_doubler_iq_signoff.txt).
+R19 to R23 concern the I/Q pair, cells/fd_iq.spice, whose rows are in signoff/field_doubler_iq.toml, which CI signs off with the other configurations; `make iq_signoff` keeps that sign-off with every sample's figures (runs/field_doubler_iq_signoff.txt).
 M1 to M4 are the margin cases found on the landed single mixer, and D1 a case of its datasheet.
 
 .. list-table::
@@ -155,7 +155,7 @@ M1 to M4 are the margin cases found on the landed single mixer, and D1 a case of
      - Twelve samples of the pair at three corners and its other rows add about 20 minutes to CI.
      - risks the CI time, no row
      - A merged-finger netlist for every drawn leaf, all of one sample's figures from one run, ratio figures at the coarsest tolerance checked against 1e-4, one pair run timed first, and recorded make targets for what does not fit.
-     - the note Run time of the I/Q pair's benches: KLU for every bench but noise, the ratio figures at reltol 1e-3 and 50 ps checked against 1e-4 on two samples, the fault on a nominal signed-phase row, and the pair's sign-off as the recorded make target `make iq_signoff`, since it does not fit beside the single mixer in about 30 minutes. The README gives the CI time and the pair's share.
+     - the note Run time of the I/Q pair's benches: KLU for every bench but noise, the ratio figures at reltol 1e-3 and 50 ps checked against 1e-4 on two samples, the fault on a nominal signed-phase row, and the pair's configuration signed off in CI beside the single mixer's. The README gives the CI time.
    * - M1
      - Supply ripple at 1 MHz on 12 mismatch samples with other seeds gives 31.7 dB at slow_cold, and the 2 MHz row itself has 2.5 dB of margin, against the plan's 36 dB budget at the worst corner.
      - risks supply_rejection

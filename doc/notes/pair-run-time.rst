@@ -47,8 +47,8 @@ Fix
 
 After these the pair's whole sign-off is 46 runs in its spec check and one in its fault check. `make iq_signoff`
 took 13 min 45 s on 8 cores (spec check 776 s, fault check 49 s, 90 min of CPU), with the three start-up runs ending
-the spec check. Beside the single mixer's CI run of about 30 minutes it would not fit, so it is that recorded make
-target (runs/field_doubler_iq_signoff.txt), and CI runs the pair's measurement tests only.
+the spec check. CI signs it off beside the single mixer's configurations, and the README gives the whole run's time;
+`make iq_signoff` keeps the same run with every sample's figures (runs/field_doubler_iq_signoff.txt).
 
 .. list-table:: compression at tt, no mismatch, against the deck at 1e-4 and 20 ps
    :header-rows: 1

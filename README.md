@@ -92,7 +92,7 @@ The specification's own 30 dB row holds at every corner.
 The datasheet is doc/datasheet.md.
 The whole run of commit 3d5351a took 21 minutes 41 s on 8 cores: the layouts, unit tests, rules and the seven block configurations about 5 minutes together, the spec check of field_doubler.toml 952 s and its faults 128 s.
 A second clean-clone run, of commit 7205ad4, which changes only documents and comments after 3d5351a, gave the same value for every row in 18 minutes 34 s (spec check 777 s, faults 115 s).
-The I/Q pair's share of either is its measurement tests among the unit tests, a few seconds: its configuration is not in CI, because its whole sign-off, `make iq_signoff`, took 13 minutes 45 s on 8 cores on the same sources (runs/field_doubler_iq_signoff.txt) and would bring CI to 32 to 35 minutes (doc/notes/pair-run-time.rst).
+Neither run signed off the I/Q pair's configuration, signoff/field_doubler_iq.toml: its whole sign-off, `make iq_signoff`, took 13 minutes 45 s on 8 cores on the same sources (runs/field_doubler_iq_signoff.txt, doc/notes/pair-run-time.rst). `make test` now runs it with every other configuration in signoff/.
 Every bench of field_doubler.toml but noise runs with ngspice's KLU solver since commit 3d5351a; the clean-clone runs before it, with the sparse solver, took 28 minutes 5 s (commit 142cb2e, spec check 1244 s) and 32 minutes 14 s (commit 0750bd3, spec check 1450 s, on a machine shared for part of the run).
 The merged netlists of the new blocks hold 6 to 63 devices each, and no bench was timed on Magic's finger-by-finger extraction of them.
 
@@ -130,7 +130,7 @@ Both cores load one RF gate node, so the termination and two PMOS coupling branc
 fd_bias has a second buffer reference leg with its own filter, VBUFQ, so each buffer's gates settle from their own source; the single mixer ties both legs to its one buffer.
 
 The pair's rows are the project's own, in signoff/field_doubler_iq.toml, with the limits of the plan's budget table for the pair written before the pair was first run; signed_phase, added so that the planted fault costs one run in place of 36, takes the 2 degree budget of quadrature_phase.
-The pair's whole sign-off is the recorded run `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a `signoff run signoff/field_doubler_iq.toml` made on the tree that became commit 3d5351a (which changed after the run only in documents, records, the Makefile, the pending list and the form of one post step, whose output on that run's loop records is the same), and it ended in SIGNOFF PASS: every row below holds at every corner, and the planted fault of exchanged LO ports is caught by the signed phase (-90.19 degrees against 88 to 92).
+`make test` signs off the pair's configuration with the others. The figures below are from the recorded run `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a `signoff run signoff/field_doubler_iq.toml` made on the tree that became commit 3d5351a (which changed after the run only in documents, records, the Makefile, the pending list and the form of one post step, whose output on that run's loop records is the same), and it ended in SIGNOFF PASS: every row below holds at every corner, and the planted fault of exchanged LO ports is caught by the signed phase (-90.19 degrees against 88 to 92).
 Every figure is from the drawn blocks extracted with merged fingers inside the schematic pair top with its estimated wire loads and the lumped matches; mismatch rows are the worst of 12 fixed-seed samples at each corner.
 The table is written by scripts/datasheet_table.py from that run's values.
 
@@ -199,7 +199,7 @@ On a fresh machine `make test` installs pytest when it is missing, and .ci/run i
 | `make psrr_frequencies`, `make psrr_shares`, `make psrr_sensitivity` | the recorded supply rejection runs |
 | `make BENCH CORNER=slow_cold` | one bench at one corner |
 | `make iq`, `make iq_p1db`, `make iq_cmloop`, `make iq_startup` | one bench of the I/Q pair at one corner (`CORNER=`) |
-| `make iq_signoff` | the I/Q pair's whole sign-off, recorded in runs/field_doubler_iq_signoff.txt (13 min 45 s on 8 cores, not in CI) |
+| `make iq_signoff` | the I/Q pair's whole sign-off, as `make test` runs it, recorded with every sample's figures in runs/field_doubler_iq_signoff.txt (13 min 45 s on 8 cores) |
 | `make iq_window`, `make iq_lo_inductor` | the pair's recorded runs with a later window and with the Q LO inductors at plus and minus 1% |
 | `make model`, `make ctrl_tb`, `make ctrl_flow` | the model bench, the controller's testbench and its OpenROAD flow |
 | `make plots` | the datasheet's curves from the recorded runs and the layout pictures (installs matplotlib when missing) |

@@ -277,7 +277,7 @@ The LO inductors set the quadrature: the Q inductors 1% above or below the I one
 ### Figures
 
 The rows are the project's own, with the limits of the plan's budget table for the pair, in signoff/field_doubler_iq.toml; signed_phase takes the 2 degree budget of quadrature_phase.
-The figures are from `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a signoff run of that configuration made on the tree that became commit 3d5351a, which ended in SIGNOFF PASS with the planted fault of exchanged LO ports caught (signed phase -90.19 degrees).
+CI signs off that configuration with the single mixer's. The figures are from `make iq_signoff` (runs/field_doubler_iq_signoff.txt), a signoff run of that configuration made on the tree that became commit 3d5351a, which ended in SIGNOFF PASS with the planted fault of exchanged LO ports caught (signed phase -90.19 degrees).
 Every block is drawn and extracted with merged fingers, inside the schematic pair top with its estimated wire loads and the lumped matches.
 Mismatch rows are the worst of 12 fixed-seed samples at each corner; the signed phase is the nominal tt pair.
 The startup row is timed as the single mixer's.
