@@ -92,7 +92,9 @@ The specification's own 30 dB row holds at every corner.
 The datasheet is doc/datasheet.md.
 The whole run of commit 3d5351a took 21 minutes 41 s on 8 cores: the layouts, unit tests, rules and the seven block configurations about 5 minutes together, the spec check of field_doubler.toml 952 s and its faults 128 s.
 A second clean-clone run, of commit 7205ad4, which changes only documents and comments after 3d5351a, gave the same value for every row in 18 minutes 34 s (spec check 777 s, faults 115 s).
-Neither run signed off the I/Q pair's configuration, signoff/field_doubler_iq.toml: its whole sign-off, `make iq_signoff`, took 13 minutes 45 s on 8 cores on the same sources (runs/field_doubler_iq_signoff.txt, doc/notes/pair-run-time.rst). `make test` now runs it with every other configuration in signoff/.
+Neither run signed off the I/Q pair's configuration, signoff/field_doubler_iq.toml; `make test` runs it with every other configuration in signoff/ since commit dd5be03.
+The clean-clone run of dd5be03 (`env HOME= CI=true bash .ci/run`, 8 cores) passed in 30 minutes 52 s, 52 s over the 30 minutes that CI aims at (signoff/pending): SIGNOFF PASS for the seven block configurations and for field_doubler_iq.toml (spec check 649 s, faults 60 s), and SIGNOFF OPEN for field_doubler.toml (spec check 771 s, faults 113 s), open only for supply_rejection_budget.
+Every row of both configurations gave the same value as the runs that wrote the datasheet's tables, the pair's as `make iq_signoff` (runs/field_doubler_iq_signoff.txt).
 Every bench of field_doubler.toml but noise runs with ngspice's KLU solver since commit 3d5351a; the clean-clone runs before it, with the sparse solver, took 28 minutes 5 s (commit 142cb2e, spec check 1244 s) and 32 minutes 14 s (commit 0750bd3, spec check 1450 s, on a machine shared for part of the run).
 The merged netlists of the new blocks hold 6 to 63 devices each, and no bench was timed on Magic's finger-by-finger extraction of them.
 

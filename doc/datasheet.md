@@ -68,7 +68,7 @@ The startup and startup_output rows are timed after VDD at 90% on a 1 us ramp, w
 
 The tables are written by scripts/datasheet_table.py from the values of one run of `env HOME= CI=true bash .ci/run` on a clean clone of commit 3d5351a.
 Its verdicts were SIGNOFF PASS for every block configuration and SIGNOFF OPEN for field_doubler.toml, open only for the project's supply_rejection_budget row, which misses at slow_cold and is listed in signoff/pending.
-The commits after 3d5351a change no circuit, layout script or bench.
+The commits after 3d5351a change no circuit, layout script or bench. A clean-clone CI run of commit dd5be03, which also signs off the I/Q pair's configuration, gave the same value for every row of every table here.
 
 <!-- figures table, written by scripts/datasheet_table.py -->
 | row | bench | limit | tt | slow_cold | fast_hot | min | max | unit | source |
